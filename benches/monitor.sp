@@ -1,0 +1,67 @@
+Dapra monitor bench: whole converter at 100 kS/s, one DC input in each exponent range
+* ==============================================================================
+* monitor.sp  Whole converter, 100 kS/s, four DC inputs
+* ==============================================================================
+
+.include $ROOT/cells/gain_stage.spice
+.include $ROOT/cells/flash.spice
+.include $ROOT/cells/dapra.spice
+
+* ---- test inputs, one in each exponent range, both signs --------------------
+.param x1 = 0.030  x2 = -0.090  x3 = 0.180  x4 = -0.400
+
+* ---- supply and references, ramped together ---------------------------------
+Vvdd    vdd_s   0 pwl(0 0 1u {vdd})
+Rvdd    vdd_s   vdd 0.2
+Vvrefp  vrefp_s 0 pwl(0 0 1u {vrefp})
+Rrefp   vrefp_s vrefp 10
+Vvrefn  vrefn_s 0 pwl(0 0 1u {vrefn})
+Rrefn   vrefn_s vrefn 10
+Vvcm    vcm_s   0 pwl(0 0 1u {vcm})
+Rvcm    vcm_s   vcm 10
+
+* ---- clock, reset and speed --------------------------------------------------
+* first rising edge after reset release at 4.1 us samples frame 0, which is discarded
+Vclk    clk_s   0 pulse(0 {vdd} 1.5u 1n 1n 49n 100n)
+Rclk    clk_s   clk 50
+Vrst    rst_s   0 pwl(0 0 4.05u 0 4.051u {vdd})
+Rrst    rst_s   rst_n 50
+Rspeed  speed   0 50
+
+* ---- differential input from 1 kOhm per leg ----------------------------------
+* frame k samples at 4.1 + 10k us; its input is set 4.9 us earlier, as tracking starts
+Vxp xp 0 pwl(0 0 1u {vcm+x1/2}
++ 19.20u {vcm+x1/2} 19.21u {vcm+x2/2} 29.20u {vcm+x2/2} 29.21u {vcm+x3/2}
++ 39.20u {vcm+x3/2} 39.21u {vcm+x4/2})
+Vxn xn 0 pwl(0 0 1u {vcm-x1/2}
++ 19.20u {vcm-x1/2} 19.21u {vcm-x2/2} 29.20u {vcm-x2/2} 29.21u {vcm-x3/2}
++ 39.20u {vcm-x3/2} 39.21u {vcm-x4/2})
+Rxp xp vinp 1k
+Rxn xn vinn 1k
+
+* ---- converter ---------------------------------------------------------------
+XDUT vdd 0 vinp vinn vrefp vrefn vcm clk rst_n speed
++    d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 drdy dapra
+
+* ---- output load: one flip-flop input and a short route each ------------------
+Cd0 d0 0 10f
+Cd1 d1 0 10f
+Cd2 d2 0 10f
+Cd3 d3 0 10f
+Cd4 d4 0 10f
+Cd5 d5 0 10f
+Cd6 d6 0 10f
+Cd7 d7 0 10f
+Cd8 d8 0 10f
+Cd9 d9 0 10f
+Cdrdy drdy 0 10f
+
+.option method=gear reltol=1e-3
+.control
+set wr_vecnames
+set wr_singlescale
+save xp xn drdy d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd vrefp vrefn vcm vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
+tran 2n 54.3u
+wrdata monitor.txt v(xp) v(xn) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(vcm) i(vvcm)
+.endc
+.end

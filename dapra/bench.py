@@ -1,0 +1,144 @@
+# ==============================================================================
+# bench.py  Figures of the path and monitor benches
+# ==============================================================================
+"""Reads the records that benches/path.sp and benches/monitor.sp write and prints
+their figures as `name = number`. Run after the deck, in the project's root:
+
+    python3 -m dapra.bench path      (or monitor)
+
+It exits non-zero when a record is missing, short or garbled.
+"""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dapra import measure
+
+CLOCK_PERIOD = 100e-9
+
+
+@dataclass(frozen=True)
+class Mode:
+    frame_cycles: int
+    ready_cycle: int
+    words: int
+
+
+MODES = {
+    "path":    Mode(frame_cycles=20,  ready_cycle=19, words=12),
+    "monitor": Mode(frame_cycles=100, ready_cycle=59, words=4),
+}
+
+DATA_BITS = [f"v(d{bit})" for bit in range(10)]
+SUPPLIES = [("v(vdd)", "i(vvdd)"), ("v(vrefp)", "i(vvrefp)"), ("v(vrefn)", "i(vvrefn)"), ("v(vcm)", "i(vvcm)")]
+
+
+# ---- records ------------------------------------------------------------------
+
+def read_record(path: Path) -> dict[str, np.ndarray]:
+    """An ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not path.exists():
+        raise measure.MeasurementError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise measure.MeasurementError(f"{path.name} holds no samples")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(item) for item in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path.name} has an unreadable line: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise measure.MeasurementError(f"{path.name}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{path.name} holds a value that is not a number")
+    if np.any(np.diff(values[:, 0]) < 0):
+        raise measure.MeasurementError(f"{path.name}: time runs backwards")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def need(record: dict[str, np.ndarray], name: str) -> np.ndarray:
+    if name not in record:
+        raise measure.MeasurementError(f"the record has no {name}")
+    return record[name]
+
+
+# ---- conversion ---------------------------------------------------------------
+
+def conversions(record, mode: Mode, vdd: float):
+    """(input, word, sampling time) for every DRDY pulse."""
+    time = need(record, "time")
+    ready = rising_edges_checked(time, need(record, "v(drdy)"), vdd)
+    source = need(record, "v(xp)") - need(record, "v(xn)")
+    bits = [need(record, name) for name in DATA_BITS]
+    results = []
+    for edge in ready:
+        read_time = edge + CLOCK_PERIOD / 2
+        code = 0
+        for bit, wave in enumerate(bits):
+            code |= measure.logic_level(measure.sample_at(time, wave, read_time), vdd) << bit
+        sample_time = edge - mode.ready_cycle * CLOCK_PERIOD
+        x = measure.sample_at(time, source, sample_time - 0.1 * CLOCK_PERIOD)
+        results.append((x, measure.split_word(code), sample_time))
+    return results
+
+
+def rising_edges_checked(time, signal, vdd):
+    edges = measure.rising_edges(time, signal, 0.5 * vdd)
+    if len(edges) == 0:
+        raise measure.MeasurementError("DRDY never rose")
+    return edges
+
+
+def supply_power(record) -> np.ndarray:
+    power = np.zeros_like(need(record, "time"))
+    for voltage, current in SUPPLIES:
+        power -= need(record, voltage) * need(record, current)
+    return power
+
+
+def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
+    mode = MODES[name]
+    record = read_record(directory / f"{name}.txt")
+    results = conversions(record, mode, vdd)
+    if len(results) != mode.words:
+        raise measure.MeasurementError(f"{len(results)} words marked by DRDY, {mode.words} expected")
+    inputs = [x for x, _, _ in results]
+    words = [word for _, word, _ in results]
+
+    print(f"{'input_mV':>10} {'E':>2} {'M':>5} {'ideal_E':>8} {'ideal_M':>8} {'error_lsb':>10}")
+    for x, word in zip(inputs, words):
+        ideal = measure.ideal_word(x)
+        print(f"{x * 1e3:10.3f} {word.exponent:2d} {word.mantissa:5d} {ideal.exponent:8d} "
+              f"{ideal.mantissa:8d} {measure.error_lsb(x, word):10.3f}")
+
+    start = results[0][2]
+    stop = start + mode.words * mode.frame_cycles * CLOCK_PERIOD
+    power = measure.average_power(need(record, "time"), supply_power(record), start, stop)
+    values = {"max_error_lsb": measure.max_error_lsb(inputs, words), "power_mw": power * 1e3}
+    if len(inputs) > 1:
+        values["min_step_lsb"] = measure.min_step_lsb(inputs, words)
+    return values
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: python3 -m dapra.bench {{{','.join(MODES)}}}", file=sys.stderr)
+        return 2
+    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        values = figures(directory, argv[1], vdd)
+    except (measure.MeasurementError, KeyError, ValueError) as error:
+        print(f"{argv[1]}: no figure: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,127 @@
+// =============================================================================
+// dapra_ctrl.sv  Dapra sequencer, exponent latch and SAR register
+// =============================================================================
+
+module dapra_ctrl (
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic       SPEED,
+  input  logic [5:0] FLASH,
+  input  logic       CMP,
+  output logic       TRACK,
+  output logic       AMP,
+  output logic       SAMP,
+  output logic [3:1] FB,
+  output logic [6:0] BP,
+  output logic [6:0] BN,
+  output logic       IBSEL,
+  output logic [9:0] D,
+  output logic       DRDY
+);
+
+  // ---- frame counter --------------------------------------------------------
+  // The count starts each frame at 5 (500 kS/s) or 93 (100 kS/s) and wraps
+  // through 127, so amplify always ends at 15 and the eight SAR decisions
+  // always fall in 16 to 23. Only the last count of a frame depends on speed.
+  localparam logic [6:0] START_FAST = 7'd5;
+  localparam logic [6:0] START_SLOW = 7'd93;
+  localparam logic [6:0] LAST_FAST  = 7'd24;
+  localparam logic [6:0] LAST_SLOW  = 7'd64;
+  localparam logic [6:0] AMP_END    = 7'd15;
+
+  logic [6:0] count;
+  logic       last;
+  logic       amp_end;
+  logic       sar;
+  logic [2:0] step;
+  logic       sar_end;
+  logic       hold;
+  logic       valid;
+  logic [1:0] exponent;
+
+  assign last    = count == (IBSEL ? LAST_FAST : LAST_SLOW);
+  assign amp_end = count == AMP_END;
+  assign sar     = count[6:3] == 4'b0010;
+  assign step    = count[2:0];
+  assign sar_end = sar && step == 3'd7;
+  assign hold    = !TRACK && !AMP;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      count <= LAST_FAST;
+      IBSEL <= 1'b1;
+    end else if (last) begin
+      count <= SPEED ? START_FAST : START_SLOW;
+      IBSEL <= SPEED;
+    end else begin
+      count <= count + 7'd1;
+    end
+  end
+
+  // ---- phases ---------------------------------------------------------------
+  // Cycle 0 is the only cycle with TRACK and AMP both low.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      TRACK <= 1'b1;
+      AMP   <= 1'b0;
+    end else begin
+      TRACK <= !last && (TRACK || (AMP && amp_end));
+      AMP   <= hold || (AMP && !amp_end);
+    end
+  end
+
+  assign SAMP = AMP;
+
+  // ---- exponent latch -------------------------------------------------------
+  // The highest threshold set wins, so a bubble in the flash still gives a
+  // valid exponent.
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      exponent <= 2'd0;
+    else if (hold)
+      exponent <= (FLASH[2] || FLASH[5]) ? 2'd3 :
+                  (FLASH[1] || FLASH[4]) ? 2'd2 :
+                  (FLASH[0] || FLASH[3]) ? 2'd1 : 2'd0;
+  end
+
+  assign FB[1] = exponent != 2'd0;
+  assign FB[2] = exponent[1];
+  assign FB[3] = &exponent;
+
+  // ---- SAR register ---------------------------------------------------------
+  // Decision k (0 is the sign) switches capacitor 6 - k towards the residue:
+  // BP when the comparator found the top plates below zero, BN otherwise.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      BP <= 7'd0;
+      BN <= 7'd0;
+    end else if (sar_end) begin
+      BP <= 7'd0;
+      BN <= 7'd0;
+    end else if (sar) begin
+      BP[3'd6 - step] <= !CMP;
+      BN[3'd6 - step] <=  CMP;
+    end
+  end
+
+  // ---- output word ----------------------------------------------------------
+  // The offset-binary code is {!BN[6], BP[5:0], !CMP}, so the two's complement
+  // mantissa takes BN[6] as its sign. DRDY waits for one whole frame after a
+  // reset or a change of speed.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      D     <= 10'd0;
+      DRDY  <= 1'b0;
+      valid <= 1'b0;
+    end else begin
+      DRDY <= sar_end && valid;
+      if (sar_end) begin
+        D     <= {exponent, BN[6], BP[5:0], !CMP};
+        valid <= 1'b1;
+      end else if (last && SPEED != IBSEL) begin
+        valid <= 1'b0;
+      end
+    end
+  end
+
+endmodule
