@@ -32,13 +32,13 @@ xdut  vdd 0 inp inn t4p t4n clk outp outn flash_comp
 xld   0 outp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 
 .control
-save vdd outp t4p t4n
+save vdd outp t4p t4n xdut.xn
 let half = 0.9
-let low = -0.02
-let high = 0.02
+let low = -0.03
+let high = 0.03
 let step = 0
 * Each step fires once from reset; OUTP high means x was above the trip point.
-while step < 12
+while step < 13
   let mid = 0.5*(low + high)
   let xv = 0.125 + mid
   alterparam xin = $&xv
@@ -60,5 +60,14 @@ let offset = 1e3*(xtrip - vtap)
 let threshold = 1e3*vtap
 echo "offset_mv = $&offset"
 echo "threshold_mv = $&threshold"
+
+* decision time 1 mV above the trip point
+let xv = xtrip + 0.001
+alterparam xin = $&xv
+reset
+tran 0.2n 70n
+meas tran tdecide when v(xdut.xn)=0.9 fall=1 td=20n
+let resolve = 1e9*(tdecide - 20.5e-9)
+echo "resolve_ns = $&resolve"
 .endc
 .end

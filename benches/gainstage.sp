@@ -36,14 +36,14 @@ VAMP  ampd  0 pwl(0.00n 0 4100.30n 0 4101.30n {vdd} 5100.30n {vdd} 5101.30n 0 61
 + 18100.30n 0 18101.30n {vdd} 19100.30n {vdd} 19101.30n 0 20100.30n 0 20101.30n {vdd} 21100.30n {vdd}
 + 21101.30n 0)
 VFB1  fb1d 0 pwl(0.00n {vdd} 4050.30n {vdd} 4051.30n {vdd} 6050.30n {vdd} 6051.30n {vdd} 8050.30n {vdd} 8051.30n
-+ {vdd} 10050.30n {vdd} 10051.30n 0 12050.30n 0 12051.30n 0 14050.30n 0 14051.30n 0 16050.30n 0
-+ 16051.30n 0 18050.30n 0 18051.30n 0 20050.30n 0 20051.30n 0)
++ {vdd} 10050.30n {vdd} 10051.30n {vdd} 12050.30n {vdd} 12051.30n {vdd} 14050.30n {vdd} 14051.30n
++ {vdd} 16050.30n {vdd} 16051.30n {vdd} 18050.30n {vdd} 18051.30n 0 20050.30n 0 20051.30n 0)
 VFB2  fb2d 0 pwl(0.00n {vdd} 4050.30n {vdd} 4051.30n {vdd} 6050.30n {vdd} 6051.30n {vdd} 8050.30n {vdd} 8051.30n
 + {vdd} 10050.30n {vdd} 10051.30n {vdd} 12050.30n {vdd} 12051.30n {vdd} 14050.30n {vdd} 14051.30n 0
 + 16050.30n 0 16051.30n 0 18050.30n 0 18051.30n 0 20050.30n 0 20051.30n 0)
 VFB3  fb3d 0 pwl(0.00n {vdd} 4050.30n {vdd} 4051.30n {vdd} 6050.30n {vdd} 6051.30n {vdd} 8050.30n {vdd} 8051.30n
-+ {vdd} 10050.30n {vdd} 10051.30n {vdd} 12050.30n {vdd} 12051.30n {vdd} 14050.30n {vdd} 14051.30n
-+ {vdd} 16050.30n {vdd} 16051.30n {vdd} 18050.30n {vdd} 18051.30n 0 20050.30n 0 20051.30n 0)
++ {vdd} 10050.30n {vdd} 10051.30n 0 12050.30n 0 12051.30n 0 14050.30n 0 14051.30n 0 16050.30n 0
++ 16051.30n 0 18050.30n 0 18051.30n 0 20050.30n 0 20051.30n 0)
 VXP   xp    vcmi pwl(0.00n 0.000000 3400.00n 0.000000 3410.00n 0.000000 5400.00n 0.000000 5410.00n 0.075000 7400.00n
 + 0.075000 7410.00n 0.225000 9400.00n 0.225000 9410.00n 0.037500 11400.00n 0.037500 11410.00n 0.112500
 + 13400.00n 0.112500 13410.00n 0.018750 15400.00n 0.018750 15410.00n 0.056250 17400.00n 0.056250
@@ -65,20 +65,22 @@ XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
 .tran 0.5n 21.2u
-.save v(vinp) v(vinn) v(outp) v(outn) v(ph1e) v(sars)
+.save v(vdd) v(vinp) v(vinn) v(outp) v(outn) v(ph1e) v(sars)
 
 .control
 run
 let xd = v(vinp) - v(vinn)
 let yd = v(outp) - v(outn)
-let half = {vdd}/2
-let x = vector(9)
-let y = vector(9)
+let supply = v(vdd)
+let half = supply[length(supply)-1]/2
+* the first frame settles the stage and is not read
+let x = vector(8)
+let y = vector(8)
 let k = 0
-while k < 9
+while k < 8
   let n = k + 2
-  meas tran xs find xd when v(ph1e)=half fall=$&n
-  meas tran ys find yd when v(sars)=half fall=$&n
+  meas tran xs find xd when v(ph1e)=$&half fall=$&n
+  meas tran ys find yd when v(sars)=$&half fall=$&n
   let x[k] = xs
   let y[k] = ys
   let xs = 0
@@ -88,8 +90,8 @@ end
 let g = vector(4)
 let j = 0
 while j < 4
-  let a = 2*j + 1
-  let b = 2*j + 2
+  let a = 2*j
+  let b = 2*j + 1
   let g[j] = (y[b] - y[a]) / (x[b] - x[a])
   let j = j + 1
 end
@@ -114,10 +116,14 @@ while j < 3
   let j = j + 1
 end
 print x y
-echo "gain1 = $&g[0]"
-echo "gain2 = $&g[1]"
-echo "gain4 = $&g[2]"
-echo "gain8 = $&g[3]"
+let gain1 = g[0]
+let gain2 = g[1]
+let gain4 = g[2]
+let gain8 = g[3]
+echo "gain1 = $&gain1"
+echo "gain2 = $&gain2"
+echo "gain4 = $&gain4"
+echo "gain8 = $&gain8"
 echo "gain_error_pct = $&gerr"
 echo "ratio_error_pct = $&rerr"
 .endc

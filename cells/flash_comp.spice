@@ -28,18 +28,18 @@ XM5  dn     REFP   tail VSS  sky130_fd_pr__nfet_01v8 W=20   L=0.5  nf=2 AS=5.8 A
 
 * ---- latch ---------------------------------------------------------------------
 
-* L 0.5 keeps the latch's own VT sigma near 2 mV before the input gain
-XM6  xn     xp     dp   VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
-XM7  xp     xn     dn   VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
-XM8  xn     xp     VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
-XM9  xp     xn     VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
+* W*L 4 um2: VT sigma 1.7 mV (nfet) and 2.9 mV (pfet) before the input gain
+XM6  xn     xp     dp   VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    AS=1.16   AD=1.16   PS=8.58  PD=8.58
+XM7  xp     xn     dn   VSS  sky130_fd_pr__nfet_01v8 W=4    L=1    AS=1.16   AD=1.16   PS=8.58  PD=8.58
+XM8  xn     xp     VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    AS=1.16   AD=1.16   PS=8.58  PD=8.58
+XM9  xp     xn     VDD  VDD  sky130_fd_pr__pfet_01v8 W=4    L=1    AS=1.16   AD=1.16   PS=8.58  PD=8.58
 
 * ---- reset ---------------------------------------------------------------------
 
-XM10 xn     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26  PD=2.26
-XM11 xp     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26  PD=2.26
-XM12 dp     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26  PD=2.26
-XM13 dn     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AS=0.2436 AD=0.2436 PS=2.26  PD=2.26
+XM10 xn     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
+XM11 xp     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
+XM12 dp     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
+XM13 dn     CLK    VDD  VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.5  AS=0.58   AD=0.58   PS=4.58  PD=4.58
 
 * ---- SR latch ------------------------------------------------------------------
 
