@@ -3,6 +3,9 @@
 * clkgen.sp  Edge order of the clock generator, one 500 kS/s frame
 * ==============================================================================
 
+.include $ROOT/cells/gain_stage.spice
+.include $ROOT/cells/flash.spice
+
 * ---- supply and clock ----------------------------------------------------------
 
 vdd  vdd  0 {vdd}
@@ -24,16 +27,31 @@ xfsa clk dam  0 0 vdd vdd samp  sky130_fd_sc_hd__dfxtp_1
 
 xdut vdd 0 clk track amp samp ph1e ph1 ph2 fclk sars sclk clkgen
 
-* ---- loads -----------------------------------------------------------------------
+* ---- loads: the blocks each phase drives ---------------------------------------
 
-* Gain-stage switch gates and CDAC sampling switches, 0.3 pF each
-xlph1e ph1e 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xlph1  ph1  0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xlph2  ph2  0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-xlsars sars 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-* Six flash_comp clock inputs and one sar_comp
-xlfclk fclk 0 sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
-xlsclk sclk 0 sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6
+vrp  vrps 0 {vrefp}
+vrn  vrns 0 {vrefn}
+vcms vcms 0 {vcm}
+rrp  vrps vrefp 10
+rrn  vrns vrefn 10
+rcm  vcms vcm   10
+rinp vcm  vinp  1k
+rinn vcm  vinn  1k
+
+xbias vdd 0 vdd vbn vbnc vbp vbpc vbcm bias
+xgain vdd 0 vinp vinn outp outn vcm vbn vbnc vbp vbpc vbcm ph1e ph1 ph2 vdd vdd vdd gain_stage
+xdac  vdd 0 outp outn topp topn vrefp vrefn vcm sars
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
+xcmp  vdd 0 topp topn sclk cmp cmpb sar_comp
+xflash vdd 0 vinp vinn vrefp vrefn fclk f0 f1 f2 f3 f4 f5 flash
+
+* top-level routes, as in the converter
+cwph1e ph1e 0 20f
+cwph1  ph1  0 20f
+cwph2  ph2  0 20f
+cwsars sars 0 20f
+cwfclk fclk 0 20f
+cwsclk sclk 0 10f
 
 .control
 save vdd clk track amp samp ph1e ph1 ph2 fclk sars sclk

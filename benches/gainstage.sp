@@ -65,11 +65,15 @@ XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
 .tran 0.5n 21.2u
-.save v(vdd) v(vinp) v(vinn) v(outp) v(outn) v(ph1e) v(sars)
+.save v(vdd) v(xp) v(xn) v(outp) v(outn) v(ph1e) v(sars)
 
 .control
 run
-let xd = v(vinp) - v(vinn)
+* The input is read at the source, before the 1 kOhm legs. At the fall of PH1E the
+* switch side of the legs bounces by 0.3 to 0.6 mV, growing with the input, while
+* the bottom plates stay with the source. Reading there took the bounce for input
+* and 0.4% off gain8.
+let xd = v(xp) - v(xn)
 let yd = v(outp) - v(outn)
 let supply = v(vdd)
 let half = supply[length(supply)-1]/2

@@ -2,34 +2,33 @@
 * loop.sp  Differential and common-mode loop gain of the gain stage
 * ==============================================================================
 
-* ---- supplies, references and phases ------------------------------------------------
-.param tamp = 3u
-.param tstop = 5u
-VDD   vdd   0     pwl(0 0 1u {vdd})
-VSPD  spd   0     pwl(0 0 1u {speed*vdd})
+* ---- supplies, references and phases --------------------------------------------
+* Each source carries a DC value for the operating points of the AC runs and a PWL
+* for the transient. The transient tracks until 4 us and then amplifies at gain 1.
+VDD   vdd   0     dc {vdd} pwl(0 0 1u {vdd})
+VSPD  spd   0     dc {speed*vdd} pwl(0 0 1u {speed*vdd})
 VRP   vrpi  0     {vrefp}
 VRN   vrni  0     {vrefn}
 VCMS  vcmi  0     {vcm}
 RRP   vrpi  vrefp 10
 RRN   vrni  vrefn 10
 RCM   vcmi  vcm   10
-* track until tamp, then amplify at gain 1; the state is chosen by stopping the run
-VPE   ph1ed 0     pwl(0 0 1u {vdd} {tamp} {vdd} {tamp+1n} 0)
-VP1   ph1d  0     pwl(0 0 1u {vdd} {tamp+2n} {vdd} {tamp+3n} 0)
-VP2   ph2d  0     pwl(0 0 {tamp+100n} 0 {tamp+101n} {vdd})
-VSRS  sarsd 0     pwl(0 0 {tamp+100n} 0 {tamp+101n} {vdd})
-VFB   fbd   0     pwl(0 0 1u {vdd})
+VPE   ph1ed 0     dc {vdd} pwl(0 0 1u {vdd} 4u {vdd} 4.001u 0)
+VP1   ph1d  0     dc {vdd} pwl(0 0 1u {vdd} 4.002u {vdd} 4.003u 0)
+VP2   ph2d  0     dc 0 pwl(0 0 4.1u 0 4.101u {vdd})
+VSRS  sarsd 0     dc 0 pwl(0 0 4.1u 0 4.101u {vdd})
+VFB   fbd   0     dc {vdd} pwl(0 0 1u {vdd})
 RPE   ph1ed ph1e  50
 RP1   ph1d  ph1   50
 RP2   ph2d  ph2   50
 RSRS  sarsd sars  50
 RFB   fbd   fb    50
 
-* ---- input at VCM from 1 kOhm per leg -------------------------------------------------
+* ---- input at VCM from 1 kOhm per leg -----------------------------------------------
 RINP  vcm   vinp  1k
 RINN  vcm   vinn  1k
 
-* ---- blocks, the loops broken at the OTA inputs ---------------------------------------
+* ---- blocks, both loops broken at the OTA -------------------------------------------
 XBIAS vdd 0 spd vbn vbnc vbp vbpc vbcm bias
 XOTA  vdd 0 bn bp outp outn bc vbn vbnc vbp vbpc ota_fc
 XCORE vdd 0 vinp vinn sump sumn outp outn vcm cmc vbcm ph1e ph1 ph2 fb fb fb gs_core
@@ -45,9 +44,10 @@ IINN  0     bn    dc 0 ac 0
 IINC  0     bc    dc 0 ac 0
 
 * ---- bench-only DC holds --------------------------------------------------------------
-* The capacitive loops have no DC path, so the summing nodes and CMC are held at the
-* settled transient values through inductors that are open in the AC run. The series
-* resistors keep the holds out of the transient.
+* In amplify the summing nodes and CMC see only capacitors, so the operating point
+* of the AC run holds them at the settled transient values through inductors that
+* are open above 1 kHz. The series resistors keep the holds out of the transient
+* and out of the track state, which has DC paths of its own.
 VHP   hp    0     0.9
 VHN   hn    0     0.9
 VHC   hc    0     0.6
@@ -58,73 +58,188 @@ LHP   hp1   hp    1e9
 LHN   hn1   hn    1e9
 LHC   hc1   hc    1e9
 
-.save v(outp) v(outn) v(sump) v(sumn) v(cmc) v(bp) v(bn) v(bc) i(VBRP) i(VBRN) i(VBRC)
+.save v(vdd) v(outp) v(outn) v(sump) v(sumn) v(cmc) v(vcm) v(bp) v(bn) v(bc) i(VBRP) i(VBRN) i(VBRC)
 
 .control
+* Every scalar kept across analyses is made here, in the constant plot, so that
+* later plots can read and write it.
 let pm_min = 1000
 let cmpm_min = 1000
 let cmoff_max = 0
 let sat_min = 1000
-let vcm0 = 0
+let supply = 0
+let npts = 0
+let trk_op = 0
+let trk_on = 0
+let trk_ref = 0
+let amp_op = 0
+let amp_on = 0
+let amp_sp = 0
+let amp_sn = 0
+let amp_cc = 0
+let amp_ref = 0
+let off_t = 0
+let off_a = 0
+let off = 0
+let vref = 0
+let hold_p = 0
+let hold_n = 0
+let hold_c = 0
+let target_d = 0
+let target_c = 0
+let d0 = 0
+let c0 = 0
+let ed = 0
+let ec = 0
+let gain_d = 0
+let gain_c = 0
+let half_step = 0
+let moved = 0
+let least = 0
+let pm = 0
+let cmpm = 0
+let a_low = 0
+let margin = vector(13)
 
-foreach state track amplify
-  reset
-  alter RHP = 1e12
-  alter RHN = 1e12
-  alter RHC = 1e12
-  if $state = track
-    tran 1n 2.9u
+* ---- settle by transient ------------------------------------------------------------
+tran 1n 6u
+let npts = length(v(outp))
+let supply = v(vdd)[npts-1]
+meas tran t_op find v(outp) at = 3.99u
+meas tran t_on find v(outn) at = 3.99u
+meas tran t_ref find v(vcm) at = 3.99u
+let trk_op = t_op
+let trk_on = t_on
+let trk_ref = t_ref
+let amp_op = v(outp)[npts-1]
+let amp_on = v(outn)[npts-1]
+let amp_sp = v(sump)[npts-1]
+let amp_sn = v(sumn)[npts-1]
+let amp_cc = v(cmc)[npts-1]
+let amp_ref = v(vcm)[npts-1]
+let off_t = abs((trk_op + trk_on)/2 - trk_ref) * 1000
+let off_a = abs((amp_op + amp_on)/2 - amp_ref) * 1000
+echo "transient track: outp $&trk_op outn $&trk_on cm offset $&off_t mV"
+echo "transient amplify: outp $&amp_op outn $&amp_on sump $&amp_sp sumn $&amp_sn cmc $&amp_cc cm offset $&off_a mV"
+let cmoff_max = off_t
+if off_a > cmoff_max
+  let cmoff_max = off_a
+end
+
+* ---- states: 0 track (unity feedback), 1 amplify at gain 1 ------------------------
+foreach state 0 1
+  if $state = 0
+    alter VPE dc = supply
+    alter VP1 dc = supply
+    alter VP2 dc = 0
+    alter VSRS dc = 0
+    alter RHP = 1e12
+    alter RHN = 1e12
+    alter RHC = 1e12
+    let target_d = trk_op - trk_on
+    let target_c = (trk_op + trk_on)/2
+    op
   else
-    tran 1n 5u
-  end
-  let npts = length(v(outp))
-  let vop = v(outp)[npts-1]
-  let von = v(outn)[npts-1]
-  let vsp = v(sump)[npts-1]
-  let vsn = v(sumn)[npts-1]
-  let vcc = v(cmc)[npts-1]
-  let vref = v(vcm)[npts-1]
-  let cmoff = abs((vop + von)/2 - vref) * 1000
-  echo "$state: outp $&vop outn $&von sump $&vsp sumn $&vsn cmc $&vcc cm offset $&cmoff mV"
-  if cmoff > cmoff_max
-    let cmoff_max = cmoff
+    alter VPE dc = 0
+    alter VP1 dc = 0
+    alter VP2 dc = supply
+    alter VSRS dc = supply
+    alter RHP = 1m
+    alter RHN = 1m
+    alter RHC = 1m
+    let target_d = amp_op - amp_on
+    let target_c = (amp_op + amp_on)/2
+    let hold_p = amp_sp
+    let hold_n = amp_sn
+    let hold_c = amp_cc
+
+    * The held point must give the transient's outputs. Newton steps on the held
+    * difference and on CMC absorb the microvolts that the transient leaves.
+    repeat 3
+      alter VHP dc = hold_p
+      alter VHN dc = hold_n
+      alter VHC dc = hold_c
+      op
+      let d0 = v(outp) - v(outn)
+      let c0 = (v(outp) + v(outn))/2
+      alter VHP dc = hold_p + 50u
+      alter VHN dc = hold_n - 50u
+      op
+      let gain_d = (v(outp) - v(outn) - d0) / 100u
+      alter VHP dc = hold_p
+      alter VHN dc = hold_n
+      alter VHC dc = hold_c + 100u
+      op
+      let gain_c = ((v(outp) + v(outn))/2 - c0) / 100u
+      let half_step = (target_d - d0) / gain_d / 2
+      let hold_p = hold_p + half_step
+      let hold_n = hold_n - half_step
+      let hold_c = hold_c + (target_c - c0) / gain_c
+    end
+    alter VHP dc = hold_p
+    alter VHN dc = hold_n
+    alter VHC dc = hold_c
+    op
+    let moved = (abs(hold_p - amp_sp) + abs(hold_n - amp_sn) + abs(hold_c - amp_cc)) * 1e6
+    echo "amplify hold: sump $&hold_p sumn $&hold_n cmc $&hold_c, moved $&moved uV in all from the transient"
   end
 
-  * hold the settled state: phases static, nodes held
-  if $state = track
-    alter VPE dc = $&vref
+  * operating point of the AC runs against the transient
+  let ed = (v(outp) - v(outn) - target_d) * 1000
+  let ec = ((v(outp) + v(outn))/2 - target_c) * 1000
+  let vref = v(vcm)
+  let off = abs((v(outp) + v(outn))/2 - vref) * 1000
+  echo "state $state: outp $&v(outp) outn $&v(outn) cmc $&v(cmc), off the transient by $&ed mV (diff) $&ec mV (cm)"
+  if off > cmoff_max
+    let cmoff_max = off
   end
-  alter VHP dc = $&vsp
-  alter VHN dc = $&vsn
-  alter VHC dc = $&vcc
-  alter RHP = 1m
-  alter RHN = 1m
-  alter RHC = 1m
+
+  * saturation of every OTA device at that point
+  let margin[0] = (@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
+  let margin[1] = (@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
+  let margin[2] = (abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  let margin[3] = (abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  let margin[4] = (@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[5] = (abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  let margin[6] = (abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  let margin[7] = (@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[8] = (@m.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[9] = (@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[10] = (@m.xota.xm11.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[11] = (@m.xota.xm12.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin[12] = (@m.xota.xm13.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm13.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let least = vecmin(margin)
+  echo "state $state: VDS - VDSAT of M1 to M13 in mV"
+  print margin
+  if least < sat_min
+    let sat_min = least
+  end
 
   * differential loop: voltage run, then current run
   alter @VBRP[acmag] = 0.5
   alter @VBRN[acmag] = 0.5
   alter @VBRN[acphase] = 180
   ac dec 20 1k 1g
+  set vplot = $curplot
   let tv = -(v(sump) - v(sumn)) / (v(bp) - v(bn))
-  let tvd = tv
   alter @VBRP[acmag] = 0
   alter @VBRN[acmag] = 0
   alter @IINP[acmag] = 0.5
   alter @IINN[acmag] = 0.5
   alter @IINN[acphase] = 180
   ac dec 20 1k 1g
-  let iab = i(VBRP) - i(VBRN)
-  let ti = iab / (1 - iab)
-  let tdm = (ac1.tvd * ti - 1) / (ac1.tvd + ti + 2)
+  let iy = i(VBRP) - i(VBRN)
+  let ti = iy / (1 - iy)
+  let tdm = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   alter @IINP[acmag] = 0
   alter @IINN[acmag] = 0
   let mag = db(tdm)
   let ph = cph(tdm) * 180 / pi
+  let a_low = mag[0]
   meas ac fu_dm when mag = 0 fall = 1
   meas ac ph_dm find ph at = fu_dm
   let pm = 180 + ph_dm
-  echo "$state: differential unity gain $&fu_dm Hz, margin $&pm deg"
+  echo "state $state: differential loop $&a_low dB at 1 kHz, unity gain $&fu_dm Hz, margin $&pm deg"
   if pm < pm_min
     let pm_min = pm
   end
@@ -132,46 +247,37 @@ foreach state track amplify
   * common-mode loop
   alter @VBRC[acmag] = 1
   ac dec 20 1k 1g
-  let tvc = -v(cmc) / v(bc)
+  set vplot = $curplot
+  let tv = -v(cmc) / v(bc)
   alter @VBRC[acmag] = 0
   alter @IINC[acmag] = 1
   ac dec 20 1k 1g
-  let iabc = i(VBRC)
-  let tic = iabc / (1 - iabc)
-  let tcm = (ac3.tvc * tic - 1) / (ac3.tvc + tic + 2)
+  let iy = i(VBRC)
+  let ti = iy / (1 - iy)
+  let tcm = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   alter @IINC[acmag] = 0
   let magc = db(tcm)
   let phc = cph(tcm) * 180 / pi
+  let a_low = magc[0]
   meas ac fu_cm when magc = 0 fall = 1
   meas ac ph_cm find phc at = fu_cm
   let cmpm = 180 + ph_cm
-  echo "$state: common-mode unity gain $&fu_cm Hz, margin $&cmpm deg"
+  echo "state $state: common-mode loop $&a_low dB at 1 kHz, unity gain $&fu_cm Hz, margin $&cmpm deg"
   if cmpm < cmpm_min
     let cmpm_min = cmpm
   end
+end
 
-  * saturation margin of the OTA at the held point
-  op
-  foreach d xm5 xm8 xm9 xm10 xm11 xm12 xm13
-    let m = (@m.xota.{$d}.msky130_fd_pr__nfet_01v8[vds] - @m.xota.{$d}.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-    if m < sat_min
-      let sat_min = m
-    end
-  end
-  foreach d xm1 xm2
-    let m = (@m.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-    if m < sat_min
-      let sat_min = m
-    end
-  end
-  foreach d xm3 xm4 xm6 xm7
-    let m = (abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-    if m < sat_min
-      let sat_min = m
-    end
-  end
-  echo "$state: least saturation margin so far $&sat_min mV"
-  destroy all
+* A margin measured at a wrong operating point is void.
+if cmoff_max > 20
+  echo "output common mode more than 20 mV from VCM: margins void"
+  let pm_min = 0
+  let cmpm_min = 0
+end
+if sat_min < 0
+  echo "an OTA device out of saturation: margins void"
+  let pm_min = 0
+  let cmpm_min = 0
 end
 
 echo "pm_deg = $&pm_min"

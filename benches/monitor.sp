@@ -21,21 +21,22 @@ Vvcm    vcm_s   0 pwl(0 0 1u {vcm})
 Rvcm    vcm_s   vcm 10
 
 * ---- clock, reset and speed --------------------------------------------------
-* first rising edge after reset release at 4.1 us samples frame 0, which is discarded
+* Reset is released in a low half of the clock, away from either edge, and the
+* first rising edge at 2.1 us samples frame 0, which is discarded.
 Vclk    clk_s   0 pulse(0 {vdd} 1.5u 1n 1n 49n 100n)
 Rclk    clk_s   clk 50
-Vrst    rst_s   0 pwl(0 0 4.05u 0 4.051u {vdd})
+Vrst    rst_s   0 pwl(0 0 2.07u 0 2.071u {vdd})
 Rrst    rst_s   rst_n 50
 Rspeed  speed   0 50
 
 * ---- differential input from 1 kOhm per leg ----------------------------------
-* frame k samples at 4.1 + 10k us; its input is set 4.9 us earlier, as tracking starts
+* frame k samples at 2.1 + 10k us; its input is set 4.9 us earlier, as tracking starts
 Vxp xp 0 pwl(0 0 1u {vcm+x1/2}
-+ 19.20u {vcm+x1/2} 19.21u {vcm+x2/2} 29.20u {vcm+x2/2} 29.21u {vcm+x3/2}
-+ 39.20u {vcm+x3/2} 39.21u {vcm+x4/2})
++ 17.20u {vcm+x1/2} 17.21u {vcm+x2/2} 27.20u {vcm+x2/2} 27.21u {vcm+x3/2}
++ 37.20u {vcm+x3/2} 37.21u {vcm+x4/2})
 Vxn xn 0 pwl(0 0 1u {vcm-x1/2}
-+ 19.20u {vcm-x1/2} 19.21u {vcm-x2/2} 29.20u {vcm-x2/2} 29.21u {vcm-x3/2}
-+ 39.20u {vcm-x3/2} 39.21u {vcm-x4/2})
++ 17.20u {vcm-x1/2} 17.21u {vcm-x2/2} 27.20u {vcm-x2/2} 27.21u {vcm-x3/2}
++ 37.20u {vcm-x3/2} 37.21u {vcm-x4/2})
 Rxp xp vinp 1k
 Rxn xn vinn 1k
 
@@ -56,12 +57,14 @@ Cd8 d8 0 10f
 Cd9 d9 0 10f
 Cdrdy drdy 0 10f
 
-.option method=gear reltol=1e-3
+* KLU and a looser truncation-error test (trtol 30) cut the CPU time by 2.7; the
+* codes of a 2 us slice at tt equal those of a run with the defaults.
+.option method=gear reltol=1e-3 trtol=30 klu
 .control
 set wr_vecnames
 set wr_singlescale
 save xp xn drdy d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd vrefp vrefn vcm vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
-tran 2n 54.3u
+tran 2n 48.3u
 wrdata monitor.txt v(xp) v(xn) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(vcm) i(vvcm)
 .endc
 .end

@@ -9,7 +9,8 @@ VSPD  speed 0  {vdd}
 XBIAS vdd 0 speed vbn vbnc vbp vbpc vbcm bias
 
 * ---- device under test -------------------------------------------------------
-XDUT  vdd 0 inp inn outp outn cmc vbn vbnc vbp vbpc ota_fc
+VDDO  vdd   vddo 0
+XDUT  vddo 0 inp inn outp outn cmc vbn vbnc vbp vbpc ota_fc
 XCLP  outp 0 sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XCLN  outn 0 sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 
@@ -62,5 +63,26 @@ foreach swing -0.31 0 0.31
 end
 echo "a0_db = $&a0_min"
 echo "gbw_mhz = $&gbw"
+
+* supply current of the OTA alone, held at mid swing, in both speed modes
+alter VSWP dc = 0
+alter VSWN dc = 0
+foreach mode 1 0
+  alter VSPD dc = $mode * v(vdd)
+  let shift = 0.3
+  repeat 5
+    alter VLVL dc = shift
+    op
+    let shift = shift + (v(vcm) - (v(outp) + v(outn))/2)
+  end
+  alter VLVL dc = shift
+  op
+  let iota = i(VDDO) * 1e6
+  if $mode = 1
+    echo "ota_ua = $&iota"
+  else
+    echo "ota_monitor_ua = $&iota"
+  end
+end
 .endc
 .end

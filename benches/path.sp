@@ -23,30 +23,31 @@ Vvcm    vcm_s   0 pwl(0 0 1u {vcm})
 Rvcm    vcm_s   vcm 10
 
 * ---- clock, reset and speed --------------------------------------------------
-* first rising edge after reset release at 4.1 us samples frame 0, which is discarded
+* Reset is released in a low half of the clock, away from either edge, and the
+* first rising edge at 2.1 us samples frame 0, which is discarded.
 Vclk    clk_s   0 pulse(0 {vdd} 1.5u 1n 1n 49n 100n)
 Rclk    clk_s   clk 50
-Vrst    rst_s   0 pwl(0 0 4.05u 0 4.051u {vdd})
+Vrst    rst_s   0 pwl(0 0 2.07u 0 2.071u {vdd})
 Rrst    rst_s   rst_n 50
 Vspeed  speed_s 0 pwl(0 0 1u {vdd})
 Rspeed  speed_s speed 50
 
 * ---- differential input from 1 kOhm per leg ----------------------------------
-* frame k samples at 4.1 + 2k us; its input is set 0.9 us earlier, as tracking starts
+* frame k samples at 2.1 + 2k us; its input is set 0.9 us earlier, as tracking starts
 Vxp xp 0 pwl(0 0 1u {vcm+x1/2}
-+  7.20u {vcm+x1/2}   7.21u {vcm+x2/2}   9.20u {vcm+x2/2}   9.21u {vcm+x3/2}
-+ 11.20u {vcm+x3/2}  11.21u {vcm+x4/2}  13.20u {vcm+x4/2}  13.21u {vcm+x5/2}
-+ 15.20u {vcm+x5/2}  15.21u {vcm+x6/2}  17.20u {vcm+x6/2}  17.21u {vcm+x7/2}
-+ 19.20u {vcm+x7/2}  19.21u {vcm+x8/2}  21.20u {vcm+x8/2}  21.21u {vcm+x9/2}
-+ 23.20u {vcm+x9/2}  23.21u {vcm+x10/2} 25.20u {vcm+x10/2} 25.21u {vcm+x11/2}
-+ 27.20u {vcm+x11/2} 27.21u {vcm+x12/2})
++  5.20u {vcm+x1/2}   5.21u {vcm+x2/2}   7.20u {vcm+x2/2}   7.21u {vcm+x3/2}
++  9.20u {vcm+x3/2}   9.21u {vcm+x4/2}  11.20u {vcm+x4/2}  11.21u {vcm+x5/2}
++ 13.20u {vcm+x5/2}  13.21u {vcm+x6/2}  15.20u {vcm+x6/2}  15.21u {vcm+x7/2}
++ 17.20u {vcm+x7/2}  17.21u {vcm+x8/2}  19.20u {vcm+x8/2}  19.21u {vcm+x9/2}
++ 21.20u {vcm+x9/2}  21.21u {vcm+x10/2} 23.20u {vcm+x10/2} 23.21u {vcm+x11/2}
++ 25.20u {vcm+x11/2} 25.21u {vcm+x12/2})
 Vxn xn 0 pwl(0 0 1u {vcm-x1/2}
-+  7.20u {vcm-x1/2}   7.21u {vcm-x2/2}   9.20u {vcm-x2/2}   9.21u {vcm-x3/2}
-+ 11.20u {vcm-x3/2}  11.21u {vcm-x4/2}  13.20u {vcm-x4/2}  13.21u {vcm-x5/2}
-+ 15.20u {vcm-x5/2}  15.21u {vcm-x6/2}  17.20u {vcm-x6/2}  17.21u {vcm-x7/2}
-+ 19.20u {vcm-x7/2}  19.21u {vcm-x8/2}  21.20u {vcm-x8/2}  21.21u {vcm-x9/2}
-+ 23.20u {vcm-x9/2}  23.21u {vcm-x10/2} 25.20u {vcm-x10/2} 25.21u {vcm-x11/2}
-+ 27.20u {vcm-x11/2} 27.21u {vcm-x12/2})
++  5.20u {vcm-x1/2}   5.21u {vcm-x2/2}   7.20u {vcm-x2/2}   7.21u {vcm-x3/2}
++  9.20u {vcm-x3/2}   9.21u {vcm-x4/2}  11.20u {vcm-x4/2}  11.21u {vcm-x5/2}
++ 13.20u {vcm-x5/2}  13.21u {vcm-x6/2}  15.20u {vcm-x6/2}  15.21u {vcm-x7/2}
++ 17.20u {vcm-x7/2}  17.21u {vcm-x8/2}  19.20u {vcm-x8/2}  19.21u {vcm-x9/2}
++ 21.20u {vcm-x9/2}  21.21u {vcm-x10/2} 23.20u {vcm-x10/2} 23.21u {vcm-x11/2}
++ 25.20u {vcm-x11/2} 25.21u {vcm-x12/2})
 Rxp xp vinp 1k
 Rxn xn vinn 1k
 
@@ -67,12 +68,14 @@ Cd8 d8 0 10f
 Cd9 d9 0 10f
 Cdrdy drdy 0 10f
 
-.option method=gear reltol=1e-3
+* KLU and a looser truncation-error test (trtol 30) cut the CPU time by 2.7; the
+* codes of a 2 us slice at tt equal those of a run with the defaults.
+.option method=gear reltol=1e-3 trtol=30 klu
 .control
 set wr_vecnames
 set wr_singlescale
 save xp xn drdy d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd vrefp vrefn vcm vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
-tran 2n 30.3u
+tran 2n 28.3u
 wrdata path.txt v(xp) v(xn) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(vcm) i(vvcm)
 .endc
 .end

@@ -15,7 +15,7 @@ XOTA  vdd 0 vcm vcm outp outn vbn vbn vbnc vbp vbpc ota_fc
 
 * replica of the OTA tail, the current that is judged
 VTAIL vdd tail 0
-XREP  tail vbn 0 0 sky130_fd_pr__nfet_01v8 W=21 L=1 nf=21 AD=6.09 AS=6.09 PD=42.58 PS=42.58
+XREP  tail vbn 0 0 sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24 AD=6.96 AS=6.96 PD=48.58 PS=48.58
 
 .tran 20n {tstop}
 .save v(vdd) i(VTAIL)
@@ -47,8 +47,10 @@ while k > 0
   let k = k - 1
 end
 
-* a bias that never starts counts as unsettled for the whole run
-if abs(ifinal) < 1e-6
+* A bias that never starts counts as unsettled for the whole run. A dead core
+* can still leak about 2 uA into the mirror, so the bar is a tenth of the
+* 94 uA tail and not zero.
+if abs(ifinal) < 10e-6
   let tlast = tend
 end
 let settle = (tlast - t90) * 1e6

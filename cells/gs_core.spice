@@ -156,16 +156,17 @@ XSCONP    CSN    PH2B   OUTN   VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 A
 * drives CMC through a diode, so the common mode stays defined in a held reset,
 * where the switched capacitors are never refreshed. The outputs are equal within
 * the OTA offset in track, so one pair of gates senses their mean.
-* gm/ID 10, L 1: nfet_01v8.csv; 4 uA tail from VBCM
-XMT       CMT    VBCM   VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.4 L=1 AD=0.70 AS=0.70 PD=5.38 PS=5.38
+* gm/ID 10, L 1: nfet_01v8.csv; 4 uA tail, one finger of the VBCM diode
+XMT       CMT    VBCM   VSS    VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMAP      CMA    OUTP   CMT    VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMAN      CMA    OUTN   CMT    VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMB       CMB    VCM    CMT    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMLA      CMA    CMA    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMLB      CMB    CMB    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMMA      CMX    CMA    VDD    VDD  sky130_fd_pr__pfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* diode: the OTA's CMC devices are 7 times wider
-XMDX      CMX    CMX    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+* diode: one finger of the OTA's CMC devices, which have seven, so the loop
+* balances near the sink current that the OTA needs at both speeds
+XMDX      CMX    CMX    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSCX      CMX    PH1    CMC    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 
 * ---- wire loads ------------------------------------------------------------------
