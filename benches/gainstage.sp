@@ -77,14 +77,15 @@ let xd = v(xp) - v(xn)
 let yd = v(outp) - v(outn)
 let supply = v(vdd)
 let half = supply[length(supply)-1]/2
-* the first frame settles the stage and is not read
+* The first frame settles the stage and is not read. Edges are counted from 3 us
+* because PH1E can fall once during the supply ramp (seen at ff_hot).
 let x = vector(8)
 let y = vector(8)
 let k = 0
 while k < 8
   let n = k + 2
-  meas tran xs find xd when v(ph1e)=$&half fall=$&n
-  meas tran ys find yd when v(sars)=$&half fall=$&n
+  meas tran xs find xd when v(ph1e)=$&half fall=$&n td=3u
+  meas tran ys find yd when v(sars)=$&half fall=$&n td=3u
   let x[k] = xs
   let y[k] = ys
   let xs = 0

@@ -68,9 +68,9 @@ Cd8 d8 0 10f
 Cd9 d9 0 10f
 Cdrdy drdy 0 10f
 
-* KLU and a looser truncation-error test (trtol 30) cut the CPU time by 2.7; the
-* codes of a 2 us slice at tt equal those of a run with the defaults.
-.option method=gear reltol=1e-3 trtol=30 klu
+* KLU halves the CPU time. Looser step control (trtol, a larger largest step)
+* made the logic's counter skip states, so the defaults are kept.
+.option method=gear reltol=1e-3 klu
 .control
 set wr_vecnames
 set wr_singlescale

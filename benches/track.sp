@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include $ROOT/cells/gain_stage.spice
+.include $ROOT/cells/flash.spice
 
 * ---- timing -------------------------------------------------------------------
 * Held track from the start, with CMC released from the upper rail, then a
@@ -46,11 +47,15 @@ XGAIN vdd 0 vinp vinn outp outn vcm vbn vbnc vbp vbpc vbcm ph1e ph1 ph2 fb fb fb
 XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
+* the flash shares the input pins and waits in reset
+RFCK  0     fclk  50
+XFL   vdd 0 vinp vinn vrefp vrefn fclk f0 f1 f2 f3 f4 f5 flash
+
 * ---- held reset: CMC starts at the upper rail ----------------------------------------
 .ic v(xgain.cmc) = {vdd}
 
 .tran 1n {tstop} 0 4n
-.save v(vdd) i(VDD) v(vcm) v(srcp) v(srcn) v(outp) v(outn) v(xgain.cmc) v(xgain.sump) v(xgain.sumn)
+.save v(vdd) i(VDD) v(vcm) v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(xgain.cmc) v(xgain.sump) v(xgain.sumn)
 + v(xgain.xcore.b0p) v(xgain.xcore.b1p) v(xgain.xcore.b2p) v(xgain.xcore.b3p)
 + v(xgain.xcore.b0n) v(xgain.xcore.b1n) v(xgain.xcore.b2n) v(xgain.xcore.b3n)
 
@@ -74,8 +79,11 @@ end
 let supply_ua = -i_start * 1e6
 echo "held track: supply current $&supply_ua uA at the start, output common mode from VCM $&cm_1us V at 1 us and $&cm_5us V at 5 us, last outside 20 mV at $&settled us"
 
-* charge on the sampling capacitors, unit-weighted, against the source
-let source = v(srcp) - v(srcn)
+* Charge on the sampling capacitors, unit-weighted, against the input pins,
+* which the flash compares directly. The source leads the pins by the 1 kOhm
+* legs' own RC, which delays the flash and the sample alike.
+let source = v(vinp) - v(vinn)
+let generator = v(srcp) - v(srcn)
 let bottom_p = (v(xgain.xcore.b0p) + v(xgain.xcore.b1p) + 2*v(xgain.xcore.b2p) + 4*v(xgain.xcore.b3p))/8
 let bottom_n = (v(xgain.xcore.b0n) + v(xgain.xcore.b1n) + 2*v(xgain.xcore.b2n) + 4*v(xgain.xcore.b3n))/8
 let stored = (bottom_p - v(xgain.sump)) - (bottom_n - v(xgain.sumn))
@@ -87,12 +95,16 @@ meas tran src_rise when source = 0 rise = 1 td = $&from
 meas tran cap_rise when stored = 0 rise = 1 td = $&from
 meas tran src_fall when source = 0 fall = 1 td = $&from
 meas tran cap_fall when stored = 0 fall = 1 td = $&from
+meas tran gen_rise when generator = 0 rise = 1 td = $&from
+meas tran gen_fall when generator = 0 fall = 1 td = $&from
 meas tran amp_src max source from = $&from to = $&tend
 meas tran amp_cap max stored from = $&from to = $&tend
 let lag_rise = (cap_rise - src_rise) * 1e9
 let lag_fall = (cap_fall - src_fall) * 1e9
 let lag = (lag_rise + lag_fall) / 2
+let pin_lag = (src_rise - gen_rise + src_fall - gen_fall) * 0.5e9
 echo "sample lag: $&lag_rise ns at the rising crossing, $&lag_fall ns at the falling; amplitude $&amp_cap V of $&amp_src V"
+echo "source_lag_ns = $&pin_lag"
 
 echo "reset_cm_offset_mv = $&reset_cm"
 echo "lag_ns = $&lag"

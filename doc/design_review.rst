@@ -128,9 +128,13 @@ The table below lists the cases of the second review.
        250 kHz sine picks G = 8 at 62.4 mV while the stored sample is about
        74 mV, which clips the code.
      - serious
-     - TRACK_LAG_FIX
+     - The OTA's track bandwidth (GBW 76 MHz) and input switches of 1.9 kOhm
+       per unit hold the lag of the stored sample behind the input pins, which
+       the flash compares, under 6 ns at 500 kS/s and 30 ns at 100 kS/s. The
+       1 kOhm source delays the pins for the flash and the sample alike.
      - track bench: project rows track_lag (500 kS/s) and track_lag_monitor
-       (100 kS/s) at every corner. The lag in the model comes with the model.
+       (100 kS/s) at every corner. The lag in the model and a moving-input run
+       come with the model (pending).
    * - 11
      - sar_comp had no random offset budget, and an offset at the SAR input
        decodes as V/G, so it distorts a ranging sine (42.7 dB at 3 sigma of
@@ -145,5 +149,10 @@ The table below lists the cases of the second review.
        refreshed and leakage walks the output common mode to a rail in a long
        reset, while one refresh per frame afterwards halves the error only.
      - serious
-     - RESET_CM_FIX
-     - RESET_CM_COVER
+     - gs_core adds a continuous common-mode loop that is active while PH1 is
+       high: a small pair compares the mean of the outputs with VCM and drives
+       CMC through a diode. The common mode is therefore held through a reset
+       of any length, and DRDY stays low for one whole frame after it.
+     - track bench: project row reset_cm_offset, the output common mode 5 us
+       after a held track that starts with CMC at the upper rail, at both
+       speeds and every corner.

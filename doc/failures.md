@@ -1,4 +1,107 @@
 # Dapra design failures
 
-Each entry records a failure met during design, its cause and its fix.
+Each entry records a failure met during design, its cause and its fix. Figures
+are from schematic runs at tt unless another corner is named.
 
+## 1. Flash comparator offset sigma of 3.1 mV
+
+The flashcomp bench gave 3.12 mV over 20 samples against a 1.8 mV budget. At a
+threshold the input pairs ran in weak inversion, so the INP and REFP devices
+carried almost all of the current and their threshold errors counted about 1.9
+times. The tail is now a switch, so that the pairs set the current and run in
+moderate inversion, and the input devices are 24 um2 each. The sigma is 1.62 mV.
+
+## 2. StrongARM drain nodes above the supply
+
+In both comparators dp and dn rose to about 2.6 V as the tail fired. Long input
+devices with floating drains take part of their channel charge from those nodes,
+which forward-biased the reset devices' drains. MOS capacitors of 80 fF (flash)
+and 130 fF (SAR) on dp and dn hold the peak near 2.0 V.
+
+## 3. Flash systematic offset of -3 to -8 mV
+
+After the move to moderate inversion, the reference gates drew channel charge
+from the taps as the tail fired, more from the higher tap, and the 2 pF tap
+capacitors held the error through the decision. Two MOS capacitors from CLK to
+REFP and REFN return the charge in the same proportion. The nominal offset is
+within 0.16 mV at all three taps.
+
+## 4. Loop bench measured nothing
+
+The AC operating point took the piecewise-linear sources at time zero, with the
+supply at 0 V and every phase low, so no unity-gain crossing was found. Every
+source now carries a DC value, and the summing nodes and CMC are held through
+bench inductors at the values of the settled transient.
+
+## 5. OTA current ratio of 3.5 in place of 5 at SPEED=0
+
+Narrow-width error between 1.6 um and 8 um PMOS on the same gate made the monitor
+current 38 uA. Every device on that gate now has 1.6 um fingers.
+
+## 6. OTA gain of 75.2 dB at the edge of the swing
+
+At +/-0.31 V per side the cascode and sink devices lost drain-source voltage.
+The PMOS cascodes are now L 1.5 and the NMOS cascodes and CMC sinks L 2, which
+gives 78.3 dB. L 2 on the PMOS cascodes reached 79 dB but cut the phase margin
+to 51 degrees through their gate capacitance on the folding node.
+
+## 7. Saturation margin of 29 mV at SPEED=0
+
+At one fifth of the current the cascode bias diodes lost their extra drop. They
+are now L 7 (PMOS) and L 11 (NMOS), and the least margin is 76 mV.
+
+## 8. Track common-mode offset of 24 mV at SPEED=0
+
+The tail bias of the track-state common-mode loop did not scale with SPEED. It
+now comes from one finger of the switched VBP mirror, and the offset is 6.0 mV.
+
+## 9. Gain bench read its input on the wrong side of the source
+
+The gainstage bench read the input at the switch side of the 1 kOhm legs at the
+fall of PH1E, where the node moves by up to 0.6 mV with the input. It reads the
+source now. The ratio error went from 0.219 % to 0.035 %.
+
+## 10. Start-up bench passed a dead bias at ss_cold
+
+With the start-up path cut, the core leaks 1.8 uA at ss_cold and the bench's
+bar of 1 uA took that as a started bias. The bar is 10 uA, against about 100 uA
+of OTA tail current.
+
+## 11. Whole-converter runs over their CPU budget
+
+A 2 us slice of the whole converter took 213 s at tt, so path would have taken
+about 52 CPU minutes against 15. About three quarters of the 12,700 equations
+belong to the logic's cells, and the time went into loading and factoring the
+matrix at each of about four Newton iterations a step. KLU halves the time, and
+reset is now released at 2.07 us, since bias settles within the supply ramp at
+every corner. Path still takes about 20 CPU minutes at tt, so this limit stays
+open.
+
+## 12. Reset released on a clock edge
+
+Path released RST_N at the falling clock edge, which the exponent latch uses.
+Two runs that differed only in solver options placed the frame one clock apart.
+The release is now in the low half of the clock, 30 ns before the rising edge.
+
+## 13. Looser step control broke the logic in simulation
+
+Three ways of taking larger steps were tried on the whole converter: the
+trapezoidal method with a 20 ns largest step, trtol = 30 or 12, and a 20 ns
+largest step alone. Each made the logic's counter skip states or a SAR
+decision switch the wrong capacitor, while the default control gave the right
+frames and codes. A flip-flop output was seen falling and recovering within
+0.5 ns at the end of amplify, where its own next state depends on a counter bit
+that changes on the same edge. The whole-converter runs keep the default step
+control, and a clock buffer now drives the logic's flip-flops with a sharp edge
+so that their hold margin does not rest on the bench's 1 ns clock edge. The
+hold margin is for the logic's timing analysis to confirm.
+
+## 14. Track lag read against the generator
+
+The first track bench timed the stored sample against the generator, before
+the 1 kOhm legs, and printed 7.69 ns against the 6 ns limit. The flash compares
+the input pins, which already lag the generator by 3.7 ns through the same RC,
+so the disagreement between flash and sample is the lag behind the pins. The
+bench now reads that, with the flash on the pins as their second load, and
+prints the generator's lead apart (source_lag_ns). The lag behind the pins is
+4.25 ns at 500 kS/s and 15.5 ns at 100 kS/s.
