@@ -29,6 +29,27 @@ Vrst    rst_s   0 pwl(0 0 2.07u 0 2.071u {vdd})
 Rrst    rst_s   rst_n 50
 Rspeed  speed   0 50
 
+* ---- step guards, bench only ---------------------------------------------------
+* Breakpoints every 0.1 ns for 1.6 ns from each clock edge. Without them the
+* solver crossed the flip-flops' clock edge in 0.4 ns steps and settled on the
+* old state of some of them, so the counter skipped states.
+Vgd0    gd0     0 pulse(0 1 1.5000u 0.1n 0.1n 49.8n 100n)
+Rgd0    gd0     0 1k
+Vgd1    gd1     0 pulse(0 1 1.5002u 0.1n 0.1n 49.8n 100n)
+Rgd1    gd1     0 1k
+Vgd2    gd2     0 pulse(0 1 1.5004u 0.1n 0.1n 49.8n 100n)
+Rgd2    gd2     0 1k
+Vgd3    gd3     0 pulse(0 1 1.5006u 0.1n 0.1n 49.8n 100n)
+Rgd3    gd3     0 1k
+Vgd4    gd4     0 pulse(0 1 1.5008u 0.1n 0.1n 49.8n 100n)
+Rgd4    gd4     0 1k
+Vgd5    gd5     0 pulse(0 1 1.5010u 0.1n 0.1n 49.8n 100n)
+Rgd5    gd5     0 1k
+Vgd6    gd6     0 pulse(0 1 1.5012u 0.1n 0.1n 49.8n 100n)
+Rgd6    gd6     0 1k
+Vgd7    gd7     0 pulse(0 1 1.5014u 0.1n 0.1n 49.8n 100n)
+Rgd7    gd7     0 1k
+
 * ---- differential input from 1 kOhm per leg ----------------------------------
 * frame k samples at 2.1 + 10k us; its input is set 4.9 us earlier, as tracking starts
 Vxp xp 0 pwl(0 0 1u {vcm+x1/2}
@@ -57,14 +78,14 @@ Cd8 d8 0 10f
 Cd9 d9 0 10f
 Cdrdy drdy 0 10f
 
-* KLU halves the CPU time. Looser step control (trtol, a larger largest step)
-* made the logic's counter skip states, so the defaults are kept.
+* KLU halves the CPU time. The step guards bound the steps at the clock edges,
+* so the largest step elsewhere can be 20 ns.
 .option method=gear reltol=1e-3 klu
 .control
 set wr_vecnames
 set wr_singlescale
 save xp xn drdy d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdd vrefp vrefn vcm vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch
-tran 2n 48.3u
+tran 2n 48.3u 0 20n
 wrdata monitor.txt v(xp) v(xn) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(vcm) i(vvcm)
 .endc
 .end

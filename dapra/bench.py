@@ -106,6 +106,12 @@ def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
     results = conversions(record, mode, vdd)
     if len(results) != mode.words:
         raise measure.MeasurementError(f"{len(results)} words marked by DRDY, {mode.words} expected")
+    spacing = np.diff([sample for _, _, sample in results])
+    frame = mode.frame_cycles * CLOCK_PERIOD
+    if np.any(np.abs(spacing - frame) > 0.1 * CLOCK_PERIOD):
+        raise measure.MeasurementError(
+            f"DRDY pulses are not one frame ({frame * 1e6:g} us) apart: "
+            + ", ".join(f"{value * 1e6:.2f}" for value in spacing) + " us")
     inputs = [x for x, _, _ in results]
     words = [word for _, word, _ in results]
 
@@ -115,8 +121,9 @@ def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
         print(f"{x * 1e3:10.3f} {word.exponent:2d} {word.mantissa:5d} {ideal.exponent:8d} "
               f"{ideal.mantissa:8d} {measure.error_lsb(x, word):10.3f}")
 
+    # whole frames from the first sampled word to the last
     start = results[0][2]
-    stop = start + mode.words * mode.frame_cycles * CLOCK_PERIOD
+    stop = results[-1][2]
     power = measure.average_power(need(record, "time"), supply_power(record), start, stop)
     values = {"max_error_lsb": measure.max_error_lsb(inputs, words), "power_mw": power * 1e3}
     if len(inputs) > 1:

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dapra import bench, measure
@@ -109,3 +110,24 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
     assert bench.main(["bench", "path"]) == 0
     assert "max_error_lsb = 0" in capsys.readouterr().out
     assert bench.main(["bench", "nokind"]) == 2
+
+
+def test_a_skipped_frame_fails(tmp_path):
+    text = records.record_text(records.PATH_INPUTS, records.ideal)
+    lines = text.splitlines()
+    names = lines[0].split()
+    column = names.index("v(drdy)")
+    rows = [line.split() for line in lines[1:]]
+    # move the fifth DRDY pulse 0.4 us early, as a counter that skips four states would
+    times = np.array([float(row[0]) for row in rows])
+    ready = np.array([float(row[column]) for row in rows])
+    edges = np.flatnonzero((ready[1:] > 0.9) & (ready[:-1] <= 0.9)) + 1
+    fifth = edges[4]
+    width = int(round(100e-9 / (times[1] - times[0])))
+    shift = int(round(0.4e-6 / (times[1] - times[0])))
+    for index in range(fifth, fifth + width):
+        rows[index][column] = "0"
+        rows[index - shift][column] = f"{records.VDD}"
+    write(tmp_path, "path", "\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasurementError, match="one frame"):
+        bench.figures(tmp_path, "path", records.VDD)
