@@ -11,7 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # ---- whole converter at tt over the path inputs ------------------------------
 all: rtl
-	$(SIGNOFF) sim signoff/dapra.toml path --corner tt
+	@status=0; $(SIGNOFF) sim signoff/dapra.toml path --corner tt || status=$$?; \
+	  cat build/signoff/dapra.sim.path/spec/path/tt/post.log; exit $$status
 
 include rtl/rtl.mk
 
@@ -20,7 +21,8 @@ tables:
 	$(PYTHON) design/gmid.py
 
 monitor: rtl
-	$(SIGNOFF) sim signoff/dapra.toml monitor --corner tt
+	@status=0; $(SIGNOFF) sim signoff/dapra.toml monitor --corner tt || status=$$?; \
+	  cat build/signoff/dapra.sim.monitor/spec/monitor/tt/post.log; exit $$status
 
 # ---- tests and sign-off ----------------------------------------------------------
 test: pytest signoff pending

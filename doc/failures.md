@@ -74,8 +74,9 @@ about 52 CPU minutes against 15. About three quarters of the 12,700 equations
 belong to the logic's cells, and the time went into loading and factoring the
 matrix at each of about four Newton iterations a step. KLU halves the time, and
 reset is now released at 2.07 us, since bias settles within the supply ramp at
-every corner. Path still takes about 20 CPU minutes at tt, so this limit stays
-open.
+every corner. The step guards of entry 13 cost part of the gain back, so the
+CPU limits of path and monitor stay open (Section 4 of the README gives the
+times).
 
 ## 12. Reset released on a clock edge
 
@@ -83,18 +84,19 @@ Path released RST_N at the falling clock edge, which the exponent latch uses.
 Two runs that differed only in solver options placed the frame one clock apart.
 The release is now in the low half of the clock, 30 ns before the rising edge.
 
-## 13. Looser step control broke the logic in simulation
+## 13. Logic state lost at a clock edge in simulation
 
-Three ways of taking larger steps were tried on the whole converter: the
-trapezoidal method with a 20 ns largest step, trtol = 30 or 12, and a 20 ns
-largest step alone. Each made the logic's counter skip states or a SAR
-decision switch the wrong capacitor, while the default control gave the right
-frames and codes. A flip-flop output was seen falling and recovering within
-0.5 ns at the end of amplify, where its own next state depends on a counter bit
-that changes on the same edge. The whole-converter runs keep the default step
-control, and a clock buffer now drives the logic's flip-flops with a sharp edge
-so that their hold margin does not rest on the bench's 1 ns clock edge. The
-hold margin is for the logic's timing analysis to confirm.
+The first whole-converter run at tt converted seven frames correctly and then
+the counter went from 15 to 20, with AMP held high, so later frames were cut
+short and their words were read against the wrong inputs. The solver had
+crossed the clock edge at the flip-flops in steps of 0.2 to 0.4 ns, longer than
+their clock-to-output delay, and converged on the old state of two of them.
+Looser step control (the trapezoidal method, trtol of 12 or 30, or a 20 ns
+largest step) made the same fault appear within four frames. Bench-only step
+guards now place breakpoints every 0.1 ns for 1.6 ns after each clock edge. With
+them the 20 ns largest step and the trtol of 12 both gave the right frames, where
+each had failed before. A clock buffer also drives the logic's flip-flops, so
+that their hold margin does not rest on the bench's 1 ns clock edge.
 
 ## 14. Track lag read against the generator
 
@@ -105,3 +107,11 @@ so the disagreement between flash and sample is the lag behind the pins. The
 bench now reads that, with the flash on the pins as their second load, and
 prints the generator's lead apart (source_lag_ns). The lag behind the pins is
 4.25 ns at 500 kS/s and 15.5 ns at 100 kS/s.
+
+## 15. Monitor mode picks a gain one step too high (open)
+
+The monitor run at tt converted 30 mV exactly but read -90, 180 and -400 mV
+with an exponent one step low, so their mantissas clipped (17.75 LSB). The
+frames were one frame apart and path converts every input at 500 kS/s with the
+same flash and logic. The monitor record keeps no internal node, so the cause
+is not found yet and monitor_tt_error stands in the pending list.
