@@ -63,9 +63,10 @@ The table below lists the findings of the first review.
      - serious
      - Reset into tracking with the counter at the last cycle, and DRDY held
        low until a whole frame has run after a reset or a SPEED change.
-     - path and monitor benches (reset release, discarded frame, DRDY count
-       checked by the measurement code). The Icarus benches logic_bench and
-       logic_reset come with the logic's own verification and are pending.
+     - path and monitor benches (reset release, discarded frame, and the
+       count and spacing of DRDY pulses checked by the measurement code). The
+       Icarus benches logic_bench and logic_reset come with the logic's own
+       verification and are pending.
    * - 5
      - Swapping U0 with a U3 cell keeps LVS clean, and capacitance-only
        extraction moves the ratio by under 0.1%, so the planned layout fault

@@ -105,8 +105,8 @@ the 1 kOhm legs, and printed 7.69 ns against the 6 ns limit. The flash compares
 the input pins, which already lag the generator by 3.7 ns through the same RC,
 so the disagreement between flash and sample is the lag behind the pins. The
 bench now reads that, with the flash on the pins as their second load, and
-prints the generator's lead apart (source_lag_ns). The lag behind the pins is
-4.25 ns at 500 kS/s and 15.5 ns at 100 kS/s.
+prints apart how far the generator leads the pins (source_lag_ns). The lag
+behind the pins is 4.25 ns at 500 kS/s and 15.5 ns at 100 kS/s.
 
 ## 15. Monitor mode picks a gain one step too high (open)
 
