@@ -29,8 +29,8 @@ XDAC   VDD VSS GOUTP GOUTN TOPP TOPN VREFP VREFN VCM SARS
 XCMP   VDD VSS TOPP TOPN SCLK CMP CMPB sar_comp
 
 * ---- control -------------------------------------------------------------------
-* The bench's clock edge takes about 1 ns, which leaves the flip-flops with no
-* hold margin. A clock buffer gives them a sharp edge, as a clock tree would.
+* The flip-flops take their clock from a buffer, as from a clock tree, and not
+* from the pin, whose edge takes about 1 ns on the bench.
 XCKBUF CLK VSS VSS VDD VDD CLKL sky130_fd_sc_hd__clkbuf_4
 XCTRL  VDD VSS CLKL RST_N SPEED FLASH0 FLASH1 FLASH2 FLASH3 FLASH4 FLASH5 CMP
 +      TRACK AMP SAMP FB1 FB2 FB3 BP0 BP1 BP2 BP3 BP4 BP5 BP6 BN0 BN1 BN2 BN3 BN4 BN5 BN6

@@ -89,15 +89,21 @@ def test_missing_column_fails(tmp_path):
         bench.figures(tmp_path, "path", records.VDD)
 
 
+def path_rows(column_name):
+    """Header, rows as word lists, and the index of one column of an ideal path record."""
+    lines = records.record_text(records.PATH_INPUTS, records.ideal).splitlines()
+    return lines[0], [line.split() for line in lines[1:]], lines[0].split().index(column_name)
+
+
+def write_rows(tmp_path, header, rows):
+    write(tmp_path, "path", "\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+
+
 def test_half_level_bit_fails(tmp_path):
-    text = records.record_text(records.PATH_INPUTS, records.ideal)
-    lines = text.splitlines()
-    names = lines[0].split()
-    column = names.index("v(d0)")
-    rows = [line.split() for line in lines[1:]]
+    header, rows, column = path_rows("v(d0)")
     for row in rows:
         row[column] = "9.0e-01"
-    write(tmp_path, "path", "\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    write_rows(tmp_path, header, rows)
     with pytest.raises(MeasurementError):
         bench.figures(tmp_path, "path", records.VDD)
 
@@ -113,11 +119,7 @@ def test_main_exit_codes(tmp_path, monkeypatch, capsys):
 
 
 def test_a_skipped_frame_fails(tmp_path):
-    text = records.record_text(records.PATH_INPUTS, records.ideal)
-    lines = text.splitlines()
-    names = lines[0].split()
-    column = names.index("v(drdy)")
-    rows = [line.split() for line in lines[1:]]
+    header, rows, column = path_rows("v(drdy)")
     # move the fifth DRDY pulse 0.4 us early, as a counter that skips four states would
     times = np.array([float(row[0]) for row in rows])
     ready = np.array([float(row[column]) for row in rows])
@@ -128,6 +130,6 @@ def test_a_skipped_frame_fails(tmp_path):
     for index in range(fifth, fifth + width):
         rows[index][column] = "0"
         rows[index - shift][column] = f"{records.VDD}"
-    write(tmp_path, "path", "\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    write_rows(tmp_path, header, rows)
     with pytest.raises(MeasurementError, match="one frame"):
         bench.figures(tmp_path, "path", records.VDD)

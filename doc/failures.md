@@ -36,24 +36,27 @@ bench inductors at the values of the settled transient.
 ## 5. OTA current ratio of 3.5 in place of 5 at SPEED=0
 
 Narrow-width error between 1.6 um and 8 um PMOS on the same gate made the monitor
-current 38 uA. Every device on that gate now has 1.6 um fingers.
+current 38 uA in the ota bench. Every device on that gate now has 1.6 um
+fingers (25.8 uA).
 
 ## 6. OTA gain of 75.2 dB at the edge of the swing
 
 At +/-0.31 V per side the cascode and sink devices lost drain-source voltage.
 The PMOS cascodes are now L 1.5 and the NMOS cascodes and CMC sinks L 2, which
-gives 78.3 dB. L 2 on the PMOS cascodes reached 79 dB but cut the phase margin
+gives 78.3 dB in the ota bench. L 2 on the PMOS cascodes reached 79 dB but cut the phase margin
 to 51 degrees through their gate capacitance on the folding node.
 
 ## 7. Saturation margin of 29 mV at SPEED=0
 
 At one fifth of the current the cascode bias diodes lost their extra drop. They
-are now L 7 (PMOS) and L 11 (NMOS), and the least margin is 76 mV.
+are now L 7 (PMOS) and L 11 (NMOS), and the loop bench's least margin is
+76 mV.
 
 ## 8. Track common-mode offset of 24 mV at SPEED=0
 
 The tail bias of the track-state common-mode loop did not scale with SPEED. It
-now comes from one finger of the switched VBP mirror, and the offset is 6.0 mV.
+now comes from one finger of the switched VBP mirror, and the loop bench
+reads 6.0 mV.
 
 ## 9. Gain bench read its input on the wrong side of the source
 
@@ -69,7 +72,8 @@ of OTA tail current.
 
 ## 11. Whole-converter runs over their CPU budget
 
-A 2 us slice of the whole converter took 213 s at tt, so path would have taken
+A 2 us slice of the whole converter (a copy of the path deck run with
+`signoff sim` to 6.1 us and to 4.1 us) took 213 s at tt, so path would have taken
 about 52 CPU minutes against 15. About three quarters of the 12,700 equations
 belong to the logic's cells, and the time went into loading and factoring the
 matrix at each of about four Newton iterations a step. KLU halves the time, and
