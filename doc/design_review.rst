@@ -129,7 +129,7 @@ The table below lists the cases of the second review.
        250 kHz sine picks G = 8 at 62.4 mV while the stored sample is about
        74 mV, which clips the code.
      - serious
-     - The OTA's track bandwidth (GBW 76 MHz) and input switches of 1.9 kOhm
+     - The OTA's track bandwidth (GBW 76 MHz at tt, ota bench, schematic) and input switches of 1.9 kOhm
        per unit hold the lag of the stored sample behind the input pins, which
        the flash compares, under 6 ns at 500 kS/s and 30 ns at 100 kS/s. The
        1 kOhm source delays the pins for the flash and the sample alike.

@@ -119,8 +119,9 @@ Further targets are `make tables` (the gm/ID, switch and delay tables of
 
 The whole-converter runs are long. The table below gives the time of each run
 of `signoff run` above, one ngspice thread each with eight running at once.
-Before the benches were written, a 2 us slice of the whole converter took 213 s
-at tt with the default solver. The limits of 15 minutes (path, every corner)
+Before the benches were written, a 2 us slice of the whole converter (schematic,
+`signoff sim` of a copy of the path deck) took 213 s at tt with the default
+solver. The limits of 15 minutes (path, every corner)
 and 25 minutes (monitor, tt) are not met and stand in `signoff/pending`.
 
 | Run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
