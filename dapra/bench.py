@@ -30,7 +30,7 @@ class Mode:
 
 MODES = {
     "path":    Mode(frame_cycles=20,  ready_cycle=19, words=12),
-    "monitor": Mode(frame_cycles=100, ready_cycle=59, words=4),
+    "monitor": Mode(frame_cycles=100, ready_cycle=59, words=2),
 }
 
 DATA_BITS = [f"v(d{bit})" for bit in range(10)]

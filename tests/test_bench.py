@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import records  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-MONITOR_INPUTS = [0.03, -0.09, 0.18, -0.4]
+MONITOR_GROUPS = [[0.03, -0.09], [0.18, -0.4]]
 
 
 def write(tmp_path, name, text):
@@ -32,10 +32,18 @@ def test_ideal_converter_gives_zero_error(tmp_path):
     assert values["power_mw"] == pytest.approx(0.36)
 
 
-def test_monitor_frames(tmp_path):
-    write(tmp_path, "monitor", records.record_text(MONITOR_INPUTS, records.ideal, frame_cycles=100, ready_cycle=59))
+@pytest.mark.parametrize("inputs", MONITOR_GROUPS)
+def test_monitor_frames(tmp_path, inputs):
+    write(tmp_path, "monitor", records.record_text(inputs, records.ideal, frame_cycles=100, ready_cycle=59))
     values = bench.figures(tmp_path, "monitor", records.VDD)
     assert values["max_error_lsb"] == 0
+
+
+def test_monitor_run_of_four_words_is_refused(tmp_path):
+    inputs = MONITOR_GROUPS[0] + MONITOR_GROUPS[1]
+    write(tmp_path, "monitor", records.record_text(inputs, records.ideal, frame_cycles=100, ready_cycle=59))
+    with pytest.raises(MeasurementError):
+        bench.figures(tmp_path, "monitor", records.VDD)
 
 
 def test_input_order_is_followed(tmp_path):
