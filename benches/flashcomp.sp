@@ -1,9 +1,10 @@
-* flash_comp offset at the 0.125 V threshold
+* flash_comp offset and common-mode shift at the 0.125 V threshold
 * ==============================================================================
 * flashcomp.sp  flash_comp threshold error by binary search
 * ==============================================================================
 
 .param xin = 0.125
+.param xcm = 0
 
 * ---- supply, references, ladder --------------------------------------------------
 
@@ -16,8 +17,8 @@ xlad  vrefp vrefn t2p t2n t4p t4n t8p t8n 0 ladder
 
 * ---- input through 1 kOhm a leg ---------------------------------------------------
 
-vip   inps  0 {vcm + xin/2}
-vin   inns  0 {vcm - xin/2}
+vip   inps  0 {vcm + xcm + xin/2}
+vin   inns  0 {vcm + xcm - xin/2}
 rip   inps  inp 1k
 rin   inns  inn 1k
 
@@ -34,34 +35,59 @@ xld   0 outp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 .control
 save vdd outp t4p t4n xdut.xn
 let half = 0.9
-let low = -0.03
-let high = 0.03
-let step = 0
+
+* The trip point is found with the pins at the taps' common mode, then with the
+* pins 20 mV above and below it.
+let shift = vector(3)
+let shift[0] = 0
+let shift[1] = 0.02
+let shift[2] = -0.02
+let trip = vector(3)
+let j = 0
+while j < 3
+  let cmv = shift[j]
+  alterparam xcm = $&cmv
+  let low = -0.03
+  let high = 0.03
+  let step = 0
 * Each step fires once from reset; OUTP high means x was above the trip point.
-while step < 13
-  let mid = 0.5*(low + high)
-  let xv = 0.125 + mid
-  alterparam xin = $&xv
-  reset
-  tran 0.2n 70n
-  meas tran vdec find v(outp) at=68n
-  meas tran vtapp find v(t4p) at=19n
-  meas tran vtapn find v(t4n) at=19n
-  let vtap = vtapp - vtapn
-  if vdec > half
-    let high = mid
-  else
-    let low = mid
+  while step < 13
+    let mid = 0.5*(low + high)
+    let xv = 0.125 + mid
+    alterparam xin = $&xv
+    reset
+    tran 0.2n 70n
+    meas tran vdec find v(outp) at=68n
+    meas tran vtapp find v(t4p) at=19n
+    meas tran vtapn find v(t4n) at=19n
+    let vtap = vtapp - vtapn
+    if vdec > half
+      let high = mid
+    else
+      let low = mid
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let trip[j] = 0.125 + 0.5*(low + high)
+  let j = j + 1
 end
-let xtrip = 0.125 + 0.5*(low + high)
+let xtrip = trip[0]
 let offset = 1e3*(xtrip - vtap)
 let threshold = 1e3*vtap
+let cm_up = 1e3*(trip[1] - trip[0])
+let cm_down = 1e3*(trip[2] - trip[0])
+let cm_shift = abs(cm_up)
+if abs(cm_down) > cm_shift
+  let cm_shift = abs(cm_down)
+end
 echo "offset_mv = $&offset"
 echo "threshold_mv = $&threshold"
+echo "cm_up_mv = $&cm_up"
+echo "cm_down_mv = $&cm_down"
+echo "cm_shift_mv = $&cm_shift"
 
 * decision time 1 mV above the trip point
+alterparam xcm = 0
 let xv = xtrip + 0.001
 alterparam xin = $&xv
 reset

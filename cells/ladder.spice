@@ -32,8 +32,11 @@ XR20  n19    VREFP  VSS sky130_fd_pr__res_high_po W=1.41 L=12.3
 
 * ---- tap decoupling ------------------------------------------------------------
 
-* 2 pF MIM a tap, the met3 plate on VSS. It holds the taps through the
-* kickback of the two comparators on each tap.
+* 2 pF MIM a tap, the met3 plate on VSS. It holds the taps as the two
+* comparators on each tap open their sampling switches. When track starts,
+* their held capacitors return about 130 mV low and pull the tap down by
+* some 40 mV, which the ladder restores with a 36 ns time constant, well
+* inside the 0.9 us of track.
 XC1  T2P    VSS    sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XC2  T2N    VSS    sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XC3  T4P    VSS    sky130_fd_pr__cap_mim_m3_1 W=32 L=32

@@ -112,10 +112,31 @@ bench now reads that, with the flash on the pins as their second load, and
 prints apart how far the generator leads the pins (source_lag_ns). The lag
 behind the pins is 4.25 ns at 500 kS/s and 15.5 ns at 100 kS/s.
 
-## 15. Monitor mode picks a gain one step too high (open)
+## 15. Monitor mode picks a gain one step too high
 
 The monitor run at tt converted 30 mV exactly but read -90, 180 and -400 mV
 with an exponent one step low, so their mantissas clipped (17.75 LSB). The
-frames were one frame apart and path converts every input at 500 kS/s with the
-same flash and logic. The monitor record keeps no internal node, so the cause
-is not found yet and monitor_tt_error stands in the pending list.
+thresholds bench, which runs the flash as the converter drives it (ladder,
+tracking gain stage, clkgen, bias, CDAC and 1 kOhm source), placed every
+threshold 47 to 67% outward at tt: +1/2 of full scale 166.9 mV high, +1/4
+64.6 mV and +1/8 29.6 mV, the negative side mirrored (168.9 mV at SPEED=0).
+At 100 kS/s the thresholds fell at -92.2, +190.1 and -418.9 mV, which explains
+the three monitor words.
+
+When FCLK rose, each comparator's tail fell from about Vg - VT to ground under
+six input gates a pin, and their channel charge came from the pins. The pins
+are driven through 1 kOhm and the gain stage's top plates open on the same
+edge, so the pins fell by 142 mV in common mode while the taps, on 2 pF each,
+hardly moved. A two-pair comparator balances only at equal common modes of
+pins and taps, so every decision moved outward. The flashcomp bench drives a
+stiff source and showed 0.2 mV.
+
+Each flash_comp now samples its four inputs onto its own 0.4 pF MIM capacitors
+through low-VT transmission gates, and fires its tail two inverter delays after
+the gates open. The kickback lands on the held nodes, which move in pairs at a
+threshold, so the decision stays put. The worst threshold error is now 0.69 mV
+over the five corners and both speeds (thresholds bench, schematic), the
+flash_comp offset sigma 1.67 mV over 20 samples at tt (flashcomp), and the
+comparator alone still moves its threshold by 14.4 mV for a 20 mV common-mode
+step of the pins against the taps (figure cm_shift_mv), which the sampling keeps
+out of the converter.
