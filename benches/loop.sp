@@ -4,7 +4,13 @@
 
 * ---- supplies, references and phases --------------------------------------------
 * Each source carries a DC value for the operating points of the AC runs and a PWL
-* for the transient. The transient tracks until 4 us and then amplifies at gain 1.
+* for the transient. The transient tracks until ttrk and then amplifies at gain 1.
+* The monitor mode gets 4 us more, as its cascode bias lines charge at one fifth
+* of the current after the 1 us supply ramp.
+.param ttrk = {4u + 4u*(1-speed)}
+.param tend = {ttrk + 2u}
+.csparam tend_s = {tend}
+.csparam trk_at = {ttrk - 10n}
 VDD   vdd   0     dc {vdd} pwl(0 0 1u {vdd})
 VSPD  spd   0     dc {speed*vdd} pwl(0 0 1u {speed*vdd})
 VRP   vrpi  0     {vrefp}
@@ -13,10 +19,10 @@ VCMS  vcmi  0     {vcm}
 RRP   vrpi  vrefp 10
 RRN   vrni  vrefn 10
 RCM   vcmi  vcm   10
-VPE   ph1ed 0     dc {vdd} pwl(0 0 1u {vdd} 4u {vdd} 4.001u 0)
-VP1   ph1d  0     dc {vdd} pwl(0 0 1u {vdd} 4.002u {vdd} 4.003u 0)
-VP2   ph2d  0     dc 0 pwl(0 0 4.1u 0 4.101u {vdd})
-VSRS  sarsd 0     dc 0 pwl(0 0 4.1u 0 4.101u {vdd})
+VPE   ph1ed 0     dc {vdd} pwl(0 0 1u {vdd} {ttrk} {vdd} {ttrk+1n} 0)
+VP1   ph1d  0     dc {vdd} pwl(0 0 1u {vdd} {ttrk+2n} {vdd} {ttrk+3n} 0)
+VP2   ph2d  0     dc 0 pwl(0 0 {ttrk+100n} 0 {ttrk+101n} {vdd})
+VSRS  sarsd 0     dc 0 pwl(0 0 {ttrk+100n} 0 {ttrk+101n} {vdd})
 VFB   fbd   0     dc {vdd} pwl(0 0 1u {vdd})
 RPE   ph1ed ph1e  50
 RP1   ph1d  ph1   50
@@ -31,7 +37,7 @@ RINN  vcm   vinn  1k
 * ---- blocks, both loops broken at the OTA -------------------------------------------
 XBIAS vdd 0 spd vbn vbnc vbp vbpc vbcm bias
 XOTA  vdd 0 bn bp outp outn bc vbn vbnc vbp vbpc ota_fc
-XCORE vdd 0 vinp vinn sump sumn outp outn vcm cmc vbcm ph1e ph1 ph2 fb fb fb gs_core
+XCORE vdd 0 vinp vinn sump sumn outp outn vcm cmc vbcm vbnc vbp vbpc ph1e ph1 ph2 fb fb fb gs_core
 XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
@@ -99,15 +105,15 @@ let least = 0
 let pm = 0
 let cmpm = 0
 let a_low = 0
-let margin = vector(13)
+let margin = vector(11)
 
 * ---- settle by transient ------------------------------------------------------------
-tran 1n 6u
+tran 1n $&tend_s
 let npts = length(v(outp))
 let supply = v(vdd)[npts-1]
-meas tran t_op find v(outp) at = 3.99u
-meas tran t_on find v(outn) at = 3.99u
-meas tran t_ref find v(vcm) at = 3.99u
+meas tran t_op find v(outp) at = $&trk_at
+meas tran t_on find v(outn) at = $&trk_at
+meas tran t_ref find v(vcm) at = $&trk_at
 let trk_op = t_op
 let trk_on = t_on
 let trk_ref = t_ref
@@ -206,10 +212,8 @@ foreach state 0 1
   let margin[8] = (@m.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
   let margin[9] = (@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
   let margin[10] = (@m.xota.xm11.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[11] = (@m.xota.xm12.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[12] = (@m.xota.xm13.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm13.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
   let least = vecmin(margin)
-  echo "state $state: VDS - VDSAT of M1 to M13 in mV"
+  echo "state $state: VDS - VDSAT of M1 to M11 in mV"
   print margin
   if least < sat_min
     let sat_min = least
@@ -268,7 +272,12 @@ foreach state 0 1
   end
 end
 
-* A margin measured at a wrong operating point is void.
+* A margin measured at a wrong operating point is void. The raw figures are
+* printed under their own names, so that a voided margin can still be read.
+let pm_raw = pm_min
+let cmpm_raw = cmpm_min
+echo "pm_raw_deg = $&pm_raw"
+echo "cm_pm_raw_deg = $&cmpm_raw"
 if cmoff_max > 20
   echo "output common mode more than 20 mV from VCM: margins void"
   let pm_min = 0

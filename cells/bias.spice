@@ -39,22 +39,38 @@ XMBN  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1   L=1  AD=0.29 AS=0.29 PD=
 
 * ---- VBP: top-source mirror --------------------------------------------------
 XMNP  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1   L=1  AD=0.29 AS=0.29 PD=2.58 PS=2.58
-* gm/ID 9.7, L 1: pfet_01v8.csv, 1.25 uA/um
-XMBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=3.2 L=1  AD=0.93 AS=0.93 PD=7.98 PS=7.98
+* four fingers of 3.2 um, as in the OTA's top sources and the track loop's replica
+XMBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=12.8 L=1 nf=4 AD=1.86 AS=2.78 PD=14.96 PS=22.44
+* The start-up leg also pulls VBP low, because the top sources' gates follow a fast
+* supply ramp and the root current alone takes microseconds to discharge them.
+XMSP  VBP  SU   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1    L=1  AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
-* ---- VBPC: PMOS cascode gate, quarter current -----------------------------------
+* ---- VBPC: PMOS cascode gate ----------------------------------------------------
+* XMPCB is the OTA cascode at its own current density and source level, and XMPCA
+* below VDD drops what the top source needs. The pair tracks the cascode's VSG and
+* body effect over temperature, where one long diode did not.
 XMNPC VBPC VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=2  AD=0.15 AS=0.15 PD=1.58 PS=1.58
-* long diode drops VSG of the cascode plus 0.3 V at SPEED=1 and 0.15 V at SPEED=0
-XMBPC VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=7  AD=0.17 AS=0.17 PD=1.78 PS=1.78
+* starts low, so that the diodes charge it after the supply ramp
+XCPC  VBPC VSS  sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMPCA PX   VBPC VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.5 L=2  AD=0.15 AS=0.15 PD=1.58 PS=1.58
+XMPCB VBPC VBPC PX   VDD  sky130_fd_pr__pfet_01v8 W=6.5 L=1.5 AD=1.89 AS=1.89 PD=13.58 PS=13.58
 
-* ---- VBNC: NMOS cascode gate, quarter current ------------------------------------
-XMPNC VBNC VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.6 L=2  AD=0.46 AS=0.46 PD=3.78 PS=3.78
-* long diode lifts VGS of the cascode plus 0.35 V at SPEED=1 and 0.17 V at SPEED=0
-XMBNC VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=11 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+* ---- VBNC: NMOS cascode gate ----------------------------------------------------
+* XMNCB is the OTA cascode at its own current density, XMNCA in triode sets the
+* sink's drain-source voltage
+XMPNC VBNC VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6.4 L=2 nf=4 AD=0.93 AS=1.39 PD=7.98 PS=11.97
+* starts high, for the same reason
+XCNC  VDD  VBNC sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMNCA NX   VBNC VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=6 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XMNCB VBNC VBNC NX   VSS  sky130_fd_pr__nfet_01v8 W=2.7 L=3 AD=0.78 AS=0.78 PD=6.98 PS=6.98
 
 * ---- VBCM: tail gate of the track CM amplifier, root current -----------------
-* one finger of the VBP diode into one of the VBN diode, so VBCM scales with SPEED as the OTA does
-XMPCM VBCM VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=3.2 L=1  AD=0.93 AS=0.93 PD=7.98 PS=7.98
+* A copy of the root source into a copy of the VBN diode, so that VBCM equals VBN.
+* The track loop's replica tail needs that within a millivolt: a mirror through
+* VBP left VBCM 6 mV high at ff_hot in the monitor mode, 19 mV of output offset.
+XMLC0 VBCM PG   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.6 L=1  AD=0.46 AS=0.46 PD=3.78 PS=3.78
+XMLC1 LSC  PG   VDD  VDD  sky130_fd_pr__pfet_01v8 W=6.4 L=1 nf=4 AD=0.93 AS=1.39 PD=6.98 PS=10.5
+XMSWC VBCM SPEEDB LSC VDD sky130_fd_pr__pfet_01v8 W=2   L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMBCM VBCM VBCM VSS  VSS  sky130_fd_pr__nfet_01v8 W=1   L=1  AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 .ends bias

@@ -7,5 +7,5 @@
 .subckt gain_stage VDD VSS VINP VINN OUTP OUTN VCM VBN VBNC VBP VBPC VBCM PH1E PH1 PH2
 + FB1 FB2 FB3
 XOTA  VDD VSS SUMN SUMP OUTP OUTN CMC VBN VBNC VBP VBPC ota_fc
-XCORE VDD VSS VINP VINN SUMP SUMN OUTP OUTN VCM CMC VBCM PH1E PH1 PH2 FB1 FB2 FB3 gs_core
+XCORE VDD VSS VINP VINN SUMP SUMN OUTP OUTN VCM CMC VBCM VBNC VBP VBPC PH1E PH1 PH2 FB1 FB2 FB3 gs_core
 .ends gain_stage

@@ -14,29 +14,33 @@ XM5   TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24 AD=6.96 AS=6
 XM1   FOLDN INP   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=100 L=1 AD=29 AS=29 PD=200.58 PS=200.58
 XM2   FOLDP INN   TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt W=100 L=1 AD=29 AS=29 PD=200.58 PS=200.58
 
-* ---- top sources, 63 uA each --------------------------------------------------
-* gm/ID 9.5, L 1: pfet_01v8.csv, 1.24 uA/um, 16 fingers of the VBP diode
-XM3   FOLDN VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=51.2 L=1 nf=16 AD=14.85 AS=14.85 PD=103.0 PS=103.0
-XM4   FOLDP VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=51.2 L=1 nf=16 AD=14.85 AS=14.85 PD=103.0 PS=103.0
+* ---- top sources, 64 uA each --------------------------------------------------
+* 64 fingers of the VBP diode's 3.2 um. At 1.71 V the source and the cascode above
+* share 0.5 V when the output sits 0.31 V above VCM, so the top source runs near
+* weak inversion (VSD sat about 0.15 V at 125 C) to leave the cascode its margin.
+XM3   FOLDN VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=204.8 L=1 nf=64 AD=29.7 AS=30.2 PD=211.3 PS=215.0
+XM4   FOLDP VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 W=204.8 L=1 nf=64 AD=29.7 AS=30.2 PD=211.3 PS=215.0
 
-* ---- PMOS cascodes, 16 uA ------------------------------------------------------
-* gm/ID 12.6, L 1.5: between the pfet_01v8.csv L 1 and L 2 rows, 0.4 uA/um. Longer
-* or wider puts more Cgs on the fold node and costs phase margin at gain 1.
-XM6   OUTN  VBPC  FOLDN VDD  sky130_fd_pr__pfet_01v8 W=40 L=1.5 nf=2 AD=5.8 AS=11.6 PD=41.16 PS=82.32
-XM7   OUTP  VBPC  FOLDP VDD  sky130_fd_pr__pfet_01v8 W=40 L=1.5 nf=2 AD=5.8 AS=11.6 PD=41.16 PS=82.32
+* ---- PMOS cascodes, 16 uA -------------------------------------------------------
+* L 1.5 keeps gm/gds near 100 at 130 mV of margin, where the swing leaves it at
+* 125 C. Longer or wider puts more Cgs on the fold node and costs phase margin.
+XM6   OUTN  VBPC  FOLDN VDD  sky130_fd_pr__pfet_01v8 W=80 L=1.5 nf=4 AD=11.6 AS=17.4 PD=81.16 PS=121.74
+XM7   OUTP  VBPC  FOLDP VDD  sky130_fd_pr__pfet_01v8 W=80 L=1.5 nf=4 AD=11.6 AS=17.4 PD=81.16 PS=121.74
 
 * ---- NMOS cascodes -------------------------------------------------------------
-* gm/ID 16, L 2: nfet_01v8.csv row VGS 0.66, 0.7 uA/um, gm/gds 200
-XM8   OUTN  VBNC  SINKN VSS  sky130_fd_pr__nfet_01v8 W=24 L=2 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
-XM9   OUTP  VBNC  SINKP VSS  sky130_fd_pr__nfet_01v8 W=24 L=2 nf=2 AD=3.48 AS=6.96 PD=24.58 PS=49.16
+* L 3 for the same reason at the bottom, where the sink leaves 0.59 V
+XM8   OUTN  VBNC  SINKN VSS  sky130_fd_pr__nfet_01v8 W=36 L=3 nf=2 AD=5.22 AS=10.44 PD=36.58 PS=73.16
+XM9   OUTP  VBNC  SINKP VSS  sky130_fd_pr__nfet_01v8 W=36 L=3 nf=2 AD=5.22 AS=10.44 PD=36.58 PS=73.16
 
-* ---- sinks: 4 uA fixed on VBN, about 12 uA on CMC --------------------------------
-* VBN share: one finger of the VBN diode. CMC share: gm/ID 10.5, L 2, nfet_01v8.csv
-* row VGS 0.72, 1.75 uA/um, seven fingers of the track loop's diode in gs_core.
-* L 2 halves the sinks' gds against L 1.
-XM10  SINKN VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM11  SINKN CMC   VSS   VSS  sky130_fd_pr__nfet_01v8 W=7 L=2 nf=7 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XM12  SINKP VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM13  SINKP CMC   VSS   VSS  sky130_fd_pr__nfet_01v8 W=7 L=2 nf=7 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* ---- sinks on CMC, 16 uA ---------------------------------------------------------
+* The whole sink current is on CMC, so the track loop's replica in gs_core sees
+* the same fold-node balance. Sixteen 1 um fingers, of which its diode copies two.
+XM10  SINKN CMC   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=2 nf=16 AD=2.32 AS=2.61 PD=18.32 PS=20.9
+XM11  SINKP CMC   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=2 nf=16 AD=2.32 AS=2.61 PD=18.32 PS=20.9
+
+* ---- output compensation ---------------------------------------------------------
+* One 0.4 pF unit on each output lowers the gain-1 crossover below the fold pole
+XCOP  OUTP  VSS   sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
+XCON  OUTN  VSS   sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99
 
 .ends ota_fc
