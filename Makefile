@@ -7,10 +7,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables path monitor test pytest signoff pending clean
+.PHONY: all rtl tables gds layout_png path monitor crossings test pytest signoff pending clean
 
 # ---- whole converter at tt over the path inputs ------------------------------
-all: rtl
+all: rtl gds
 	@status=0; $(SIGNOFF) sim signoff/dapra.toml path --corner tt || status=$$?; \
 	  cat build/signoff/dapra.sim.path/spec/path/tt/post.log; exit $$status
 
@@ -20,9 +20,26 @@ include rtl/rtl.mk
 tables:
 	$(PYTHON) design/gmid.py
 
+# ---- drawn gain stage -------------------------------------------------------------
+gds:
+	$(PYTHON) layout/gain_stage.py build/gds/gain_stage.gds
+
+layout_png: gds
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gain_stage.gds doc/gain_stage_layout.png 900
+
 monitor: rtl
 	@status=0; $(SIGNOFF) sim signoff/dapra.toml monitor --corner tt || status=$$?; \
-	  cat build/signoff/dapra.sim.monitor/spec/monitor/tt/post.log; exit $$status
+	  cat build/signoff/dapra.sim.monitor/spec/monitor/tt_group_*/post.log; exit $$status
+
+# ---- block benches at the supply and temperature crossings, outside CI ----------
+CROSSINGS       := ff_hot_lowv ss_cold_highv ss_cold_rclow ff_hot_rchigh
+CROSSING_BENCHES := ota startup loop track gainstage clkgen thresholds flashcomp sarcomp
+
+crossings: rtl
+	@failed=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "==== $$bench at $$corner"; \
+	  $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --samples 0 || failed=$$((failed + 1)); \
+	done; done; echo "$$failed runs missed a row or failed"; test $$failed -eq 0
 
 # ---- tests and sign-off ----------------------------------------------------------
 test: pytest signoff pending
@@ -30,7 +47,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@set -e; for config in $(CONFIGS); do \
 	  echo "==== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -41,6 +41,14 @@ XCORE vdd 0 vinp vinn sump sumn outp outn vcm cmc vbcm vbnc vbp vbpc ph1e ph1 ph
 XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
+* ---- wiring of the drawn stage, bench only ---------------------------------------
+* The loop is broken between ota_fc and gs_core, so their schematics run here.
+* These loads are the extracted gain_stage's capacitance to VSS, the larger side.
+CwSP  sump  0     130f
+CwSN  sumn  0     130f
+CwOP  outp  0     270f
+CwON  outn  0     270f
+
 * voltage and current injection for the two runs of Middlebrook's method
 VBRP  bp    sump  dc 0 ac 0
 VBRN  bn    sumn  dc 0 ac 0

@@ -157,3 +157,131 @@ The table below lists the cases of the second review.
      - track bench: project row reset_cm_offset, the output common mode 5 us
        after a held track that starts with CMC at the upper rail, at both
        speeds and every corner.
+
+4. Review of the first whole-converter runs
+===========================================
+
+The landed converter was run again with its inner nodes saved, and the plan was
+read once more against the cells, the logic and the benches. The table below
+lists the cases of that review. A bench named here is one of
+``signoff/dapra.toml`` unless another configuration is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - When FCLK rises the six flash comparators pull the 1 kOhm-driven input
+       pins down by 110 to 170 mV in common mode, and the differential input
+       shrinks by up to 30% for a few ns. Every input 5 mV above a boundary
+       took the higher gain, and the monitor run clipped three of four inputs.
+     - serious
+     - Each flash comparator samples its four inputs onto its own 0.4 pF
+       capacitors through low-VT transmission gates and fires two inverter
+       delays after they open, so its kickback lands on the held nodes and
+       never on the pins or taps.
+     - thresholds bench: project row flash_threshold_error at every corner
+       and both speeds; monitor bench: monitor_tt_error.
+   * - 14
+     - The flashcomp bench drives one comparator from a stiff source, so its
+       0.2 mV offset was taken for the converter's.
+     - serious
+     - The thresholds bench runs the flash with the ladder, the tracking gain
+       stage, clkgen, bias and the 1 kOhm source and finds each threshold to
+       0.25 mV.
+     - thresholds bench: flash_threshold_error. The model takes its
+       thresholds by the same method when it is built (pending).
+   * - 15
+     - The OTA has no feedback in the hold cycle between the fall of PH1E and
+       the rise of PH2, and its output ramps by about 450 mV before amplify.
+     - minor
+     - The gainstage bench runs the hold cycle before amplify. The model takes
+       its settling from such a transient.
+     - gainstage bench: gain_ratio_error at every corner; model_agreement
+       (pending, comes with the model).
+   * - 16
+     - ota_a0 read 51.4 dB at ss_hot and 59.6 dB at ff_hot at +/-0.31 V per
+       side, so the stage is not linear to 125% of its range at hot corners.
+     - serious
+     - Cascode gates from replica stacks, top sources near weak inversion,
+       longer cascodes, so A0 holds 76 dB over the whole swing at every corner.
+     - ota bench: project row ota_a0 at every corner. The model's gain against
+       output level comes with the model (pending).
+   * - 17
+     - The track-state common-mode loop left 22 to 32 mV of output common-mode
+       offset at ss_cold, ss_hot and ff_cold, which voided the loop bench's
+       phase margins there.
+     - serious
+     - The track-state loop drives CMC from a one-eighth replica of the fold
+       node, so it balances at VCM at every corner and speed.
+     - loop bench: loop_cm_offset, ota_pm_gain1 and cmfb_pm at both speeds and
+       every corner, with the margins measured under a void operating point
+       printed apart; track bench: reset_cm_offset, track_lag and
+       track_lag_monitor.
+   * - 18
+     - One CI run took 58 minutes and 316 CPU minutes, with the extracted runs,
+       the model and the flow still to come.
+     - serious for the schedule
+     - The monitor bench runs as two runs of two inputs (deck parameter
+       group). Sparser step guards, device bypass and looser vntol and
+       abstol took path from 31 to 23 CPU minutes at tt, and each monitor run
+       takes about 19.
+     - CPU times recorded in the README; pending rows path_cpu_time and
+       monitor_cpu_time while the goals are missed.
+   * - 19
+     - The regular-VT input and autozero switches lose most of their overdrive
+       at 0.9 V at ss_cold and 1.71 V (about 47 kOhm in all), which adds
+       about 17 ns of track lag and a pole inside the track loop.
+     - serious
+     - Every switch that passes a level near mid-supply is low-VT, sized from
+       a switch table swept at ss, -40 C and 1.71 V.
+     - track bench: track_lag and track_lag_monitor at every corner; loop
+       bench: ota_pm_gain1; the crossings runs (doc/crossings.rst).
+   * - 20
+     - A two-pair comparator moves its threshold outward by 0.2 to 0.8 times
+       the common-mode difference between pins and taps, so even a 20 mV kick
+       gives 4 to 17 mV.
+     - serious
+     - See case 13. The flashcomp bench steps the pins' common mode by
+       +/-20 mV against the taps and prints the threshold's move.
+     - flashcomp bench: figure cm_shift_mv; thresholds bench.
+   * - 21
+     - A model fed the stiff-source offsets would pass model_sndr while the
+       circuit fails (38.3 dB at -1 dBFS with thresholds 35% outward).
+     - serious
+     - The model takes the six in-situ thresholds at the same corner and speed.
+     - Pending with the model: a pytest in which thresholds 35% outward fail
+       model_sndr.
+   * - 22
+     - At tt the gain-step error is about 0.1% or less, so a model with no
+       finite gain at all would agree within 0.1 pp.
+     - serious
+     - The agreement is also taken with the amplify window cut to about
+       0.3 us from the hold-cycle drift, and the worse of the two is reported.
+     - Pending with the model: model_agreement and a pytest in which A0 or
+       the bandwidth off by a factor of two fails it.
+   * - 23
+     - SPEED loads the counter, IBSEL and the valid flag directly, so a change
+       inside the setup window can mark a word that was never converted.
+     - serious
+     - A two-flop synchroniser, and only its output read at the frame boundary.
+     - Pending with the logic's benches: logic_bench with SPEED changes at
+       every cycle of a frame.
+   * - 24
+     - The overrange budget left out the track lag, 4.7 mV at the input for
+       6 ns at the full-scale slope.
+     - minor
+     - A track-lag line of 5 ns, and the project's lag rows tightened to 5 ns
+       at 500 kS/s and 25 ns at 100 kS/s.
+     - track bench: track_lag and track_lag_monitor at every corner.
+   * - 25
+     - The noise budget left out the OTA noise sampled when autozero opens,
+       about 69 uV at the input at 125 C, so the 65 dB stretch row misses.
+     - minor (stretch row)
+     - The model includes it. The stretch row needs that noise cut.
+     - Pending with the model: model_dr and model_dr_stretch.

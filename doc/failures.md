@@ -140,3 +140,107 @@ flash_comp offset sigma 1.67 mV over 20 samples at tt (flashcomp), and the
 comparator alone still moves its threshold by 14.4 mV for a 20 mV common-mode
 step of the pins against the taps (figure cm_shift_mv), which the sampling keeps
 out of the converter.
+
+## 16. Whole-converter runs over their CPU goal, third attempt
+
+A 6.3 us copy of the path deck at tt (the landed design) took 334 CPU s for
+10,410 time points and 40,526 Newton iterations. Device evaluation took 74% of
+it and factoring 12%. About 170 of the 236 time points of each clock cycle lay
+within 5 ns of a clock edge, where the step guards of entry 13 placed a
+breakpoint every 0.1 ns, and ngspice cuts the step to a tenth of the spacing
+after each breakpoint. The variants below were run on the same slice, and each
+was compared with the first on the sequencer's state before every clock edge
+and on the converted word.
+
+| Variant | CPU s | Time points | Iterations | States |
+|---|---|---|---|---|
+| guards every 0.1 ns (landed) | 334 | 10,410 | 40,526 | reference |
+| no guards | 246 | 5,329 | 29,684 | counter wrong from cycle 13 |
+| guards every 0.4 ns | 246 | 6,433 | 29,430 | idle comparator state differs |
+| guards every 0.2 ns | 252 | 7,444 | 31,886 | same |
+| device bypass, guards every 0.1 ns | 260 | 10,366 | 40,655 | same |
+| guards every 0.2 ns, bypass | 217 | 7,514 | 32,341 | same |
+| as above, vntol 1e-5, abstol 1e-10 | 197 | 7,497 | 31,879 | same |
+| as above, trtol 12 | 187 | 6,365 | 27,506 | flash start-up states differ |
+
+The decks now take the sixth line. A whole path run at tt of the landed design
+took 18.8 CPU minutes (31 before), still over the 15-minute goal, so
+path_cpu_time stays open after three recorded attempts (entries 11, 13 and
+this one). Its errors matched those of the landed run but at 57.5 mV, which
+read M = 95 where the ideal converter gives 94 (1 LSB against the 2 LSB row),
+while the same input in the first frame of a slice read 94 with both solver
+settings.
+
+## 17. OTA gain collapsed at the hot corners at the edge of the swing
+
+ota_a0 read 51.4 dB at ss_hot and 59.6 dB at ff_hot at +/-0.31 V per side
+(ota bench, schematic). The cascode gates came from long diodes sized for VGS
+plus 0.3 V at tt. At 125 C their overdrive grew with the lower mobility, so at
+ss_hot the NMOS cascode had 118 mV of VDS against 148 mV of VDSAT at an output
+of 0.59 V, and the PMOS cascode 118 mV against 169 mV at 1.21 V. At 1.71 V the
+top source and its cascode share only 0.5 V. A sweep of VBNC and VBPC from
+ideal sources found no bias point above 69 dB at ss_hot with the old sizes. The
+cascode gates now come from replica stacks (the cascode at its own current
+density over a device that sets the margin), the top sources are 64 fingers
+of 3.2 um so that they run near weak inversion, and the cascodes are W 80 L 1.5
+(PMOS) and W 36 L 3 (NMOS). ota_a0 is 78.05 dB at ss_hot, 78.93 dB at ff_hot
+and 85.7 dB at tt.
+
+## 18. Larger cascodes cost the gain-1 phase margin
+
+A first cut with PMOS cascodes of W 108 L 2 put about 1.2 pF of gate
+capacitance on each fold node, and the amplify-state margin fell to 34.7 deg at
+tt, SPEED=1 (loop bench, schematic). W 80 L 1.5, low-VT flip switches and one
+0.4 pF MIM unit on each OTA output bring it to 62.0 deg.
+
+## 19. Regular-VT switches in the gain-1 feedback path at ss_cold
+
+The input, autozero, flip and VCM switches pass about 0.9 V, where regular-VT
+devices nearly stop conducting at ss_cold and 1.71 V. They added about 17 ns
+of track lag (track_lag 21.5 ns, track_lag_monitor 35.5 ns) and held the
+amplify-state margin at 40.1 deg at ss_cold. Every such switch is now low-VT
+(nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35), 8/16 um a unit, sized from the
+switch table swept at ss, -40 C and 1.71 V (at most 1.05 kOhm over the input
+range). track_lag is 4.90 ns and track_lag_monitor 20.4 ns at ss_cold, and the
+margin 57.7 deg (track and loop benches, schematic).
+
+## 20. Autozero leakage at ff_hot
+
+With a low-VT transmission gate as the autozero switch, gain_ratio_error read
+0.746% at ff_hot (gainstage bench, schematic). In the hold cycle the outputs
+sit near the rails, and the low-VT PMOS leaked about 0.6 uA/um into the
+summing node. The autozero switch is now a low-VT NMOS alone (W 16), which
+passes the summing-node level of 0.9 V at every corner. The ratio error is
+0.068% at ff_hot.
+
+## 21. Track-state common-mode loop off by 22 to 32 mV at the corners
+
+The loop balanced where a diode carried a fixed share of its own tail, one
+seventh of what the OTA's CMC devices carried, while the OTA needs the top
+source's current less half its tail. Mirror errors between drain voltages of
+0.25 and 1 V moved that difference by tens of percent across the corners, and
+loop_cm_offset read 31.8 mV at ss_cold, SPEED=0. The loop now drives CMC from
+a replica of one eighth of a fold node (top source, cascode, an input-device
+share of the tail and a cascoded copy of the sinks), so it balances at VCM at
+every corner and speed. A first replica drained its input device under the
+replica cascode, which then ran at four times the OTA's density and left the
+common mode 16 mV high. The worst offset is now 9.49 mV at ff_cold, SPEED=0
+(loop and track benches, schematic).
+
+## 22. Monitor-mode tail bias of the common-mode loop 6 mV high
+
+VBCM came from a mirror of the VBP diode into a copy of the VBN diode. The two
+mirrors' drain voltages differ by several hundred millivolts, which moved the
+replica tail by 10% in weak inversion and the output common mode by 18.7 mV at
+ff_hot, SPEED=0. VBCM is now a copy of the root current source into a copy of
+the VBN diode (7.1 mV).
+
+## 23. Bias lines slow in the monitor mode after the supply ramp
+
+At SPEED=0 the top-source and cascode gate lines, several pF, follow the
+supply ramp and are discharged by 0.2 to 0.8 uA, so VBP settled only after
+about 3 us and the loop bench read the output common mode 141 mV from VCM
+after 4 us of track. The start-up leg now pulls VBP low too, VBPC starts low
+and VBNC high through 0.8 pF MIM units, and the loop bench tracks 8 us at
+SPEED=0 (the converter holds DRDY for a whole 10 us frame after reset or a
+speed change). The offset is 7.8 mV.
