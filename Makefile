@@ -47,11 +47,18 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that the drawn cell's runs fill the
+# cores that the long whole-converter runs leave idle.
 signoff: rtl gds
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "==== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config; \
-	done
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	done; exit $$status
 
 pending:
 	@echo "==== signoff/pending: what is not met or not built yet"

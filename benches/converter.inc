@@ -65,5 +65,7 @@ Cdrdy drdy 0 10f
 * ---- solver ------------------------------------------------------------------
 * KLU halves the CPU time. The step guards bound the steps at the clock edges,
 * so the largest step elsewhere can be 20 ns. Device bypass skips the idle
-* logic cells, and vntol and abstol stay far below the 0.6 mV input step.
-.option method=gear reltol=1e-3 klu bypass=1 vntol=1e-5 abstol=1e-10
+* logic cells. Keep vntol and abstol at their defaults: with 1e-5 and 1e-10
+* beside the bypass, the gain stage settled to a wrong output in one frame at
+* ff_cold.
+.option method=gear reltol=1e-3 klu bypass=1

@@ -14,7 +14,10 @@ specification and the plan without simulating. Every finding below gives the
 failing case, its severity, the fix that the plan took (or the reason for none)
 and the test or run that covers it. A run named here is a bench of
 ``signoff/dapra.toml``; a part that is not built yet is named, and its row or
-item stands in ``signoff/pending`` until it is.
+item stands in ``signoff/pending`` until it is. Since the gain stage was drawn,
+every bench that instantiates gain_stage (path, monitor, gainstage, track and
+thresholds) simulates its extracted layout, and so do the rows that they
+print. The ota and loop benches run the schematics of ota_fc and gs_core.
 
 2. First review
 ===============
@@ -74,8 +77,10 @@ The table below lists the findings of the first review.
      - serious
      - The layout fault is the bottom-plate route of U0 drawn across SUMP
        without its shield (about 5 fF, G8/G4 near -0.6%).
-     - Comes with the drawn gain stage core: the layout [[fault]] against
-       gain_ratio_error. Pending.
+     - ``signoff/gainstage.toml``: the [[fault]] u0_route_unshielded against
+       gain_ratio_error on the extracted gain stage. The route adds 7.6 fF
+       to SUMP, since 5 fF on one side moved the ratio by only about 0.3%, and
+       the row reads 0.534% at tt and up to 0.608% at ff_hot with it.
    * - 6
      - Path left no room for the bias to settle, and monitor is about twice
        as long as path.
@@ -228,9 +233,9 @@ lists the cases of that review. A bench named here is one of
        the model and the flow still to come.
      - serious for the schedule
      - The monitor bench runs as two runs of two inputs (deck parameter
-       group). Sparser step guards, device bypass and looser vntol and
-       abstol took path from 31 to 23 CPU minutes at tt, and each monitor run
-       takes about 19.
+       group). Sparser step guards and device bypass cut the CPU time of a
+       path slice by about a third, and each monitor run takes about 20 CPU
+       minutes at tt.
      - CPU times recorded in the README; pending rows path_cpu_time and
        monitor_cpu_time while the goals are missed.
    * - 19

@@ -163,13 +163,10 @@ and on the converted word.
 | as above, vntol 1e-5, abstol 1e-10 | 197 | 7,497 | 31,879 | same |
 | as above, trtol 12 | 187 | 6,365 | 27,506 | flash start-up states differ |
 
-The decks now take the sixth line. A whole path run at tt of the landed design
-took 18.8 CPU minutes (31 before), still over the 15-minute goal, so
-path_cpu_time stays open after three recorded attempts (entries 11, 13 and
-this one). Its errors matched those of the landed run but at 57.5 mV, which
-read M = 95 where the ideal converter gives 94 (1 LSB against the 2 LSB row),
-while the same input in the first frame of a slice read 94 with both solver
-settings.
+The decks took the seventh line at first, and a whole path run at tt of the
+landed design took 18.8 CPU minutes (31 before). Entry 27 shows why the decks
+now take the sixth line. path_cpu_time stays open after three recorded
+attempts (entries 11, 13 and this one).
 
 ## 17. OTA gain collapsed at the hot corners at the edge of the swing
 
@@ -244,3 +241,52 @@ after 4 us of track. The start-up leg now pulls VBP low too, VBPC starts low
 and VBNC high through 0.8 pF MIM units, and the loop bench tracks 8 us at
 SPEED=0 (the converter holds DRDY for a whole 10 us frame after reset or a
 speed change). The offset is 7.8 mV.
+
+## 24. Autozero switch wiring added a feedback capacitor
+
+In the first drawn gain stage the autozero switches' drain (OUTP) and source
+(SUMP) stripes ran side by side at 0.28 um over the whole finger, which put
+about 3 fF from each output onto its own summing node. That parasitic feedback
+capacitor lowers G8 twice as much as G4, and gain_ratio_error read 0.319% at
+tt (gainstage bench, extracted, against 0.037% on the schematic). The switches
+are now drawn with 1 um source and drain stripes and a grounded strip over each
+gate, and the summing tracks run between grounded tracks. The coupling is
+0.73 fF.
+
+## 25. Routing tracks coupled switching nets into the replica loop
+
+The layout script placed its met2 trunks and channel tracks in alphabetical
+order at 1.2 um pitch, so quiet nodes ran beside phases and bottom plates for
+100 to 200 um (RF to PH2B 22 fF, CMX to CSN 19 fF, OUTP to PH1 29 fF). With the
+replica common-mode loop of entry 21 the output common mode fell to 0.70 V in
+track and every gain collapsed (ratio error 73% at tt, extracted). Quiet nets
+(outputs, CMC, replica nodes, bias lines, fold and sink nodes, inputs) now run
+between grounded tracks, away from the switching nets, and the largest coupling
+of RF to a switching net is below 2 fF.
+
+## 26. Fingers of other widths than the schematic broke the replica loop
+
+The layout drew the top sources as 16 fingers of 12.8 um and their one-eighth
+replica as 4 fingers of 6.4 um, where the schematic has 3.2 um fingers in both.
+The kit's models are binned by finger width, so the replica no longer carried
+one eighth of the fold current. The track-state loop then held CMC near 0.06 V,
+and the ratio error read 74.9% at tt, 79.6% at ss_cold and 62.8% at ff_cold
+while both hot corners worked (gainstage bench, extracted). Every device is now
+drawn with the schematic's nf. The one exception is the input pair, drawn as 20
+fingers of 5 um a side for interdigitation against nf=1 in ota_fc.spice, which
+LVS accepts because the widths agree. The ratio error is 0.098 to 0.129% at the
+five corners.
+
+## 27. Solver tolerances corrupted one frame at ff_cold
+
+The first CI run with the drawn gain stage read -245 mV at ff_cold as M = +30
+in place of -101 (path bench, extracted gain stage), while every other corner
+converted it. A copy of the path deck cut to 8.3 us, with the control lines,
+phases and gain-stage outputs saved, gave the same word. The logic's state was
+right at every clock edge, but in amplify at G = 2 the gain-stage output
+settled to +0.146 V where it should have reached -0.49 V. The same deck with
+the landed solver settings (guards every 0.1 ns, no bypass, default vntol and
+abstol) read -101 in 714 CPU s, and with guards every 0.2 ns and device bypass
+but default vntol and abstol it read -102 in 463 CPU s (425 s with the looser
+tolerances). The decks keep the bypass and the sparser guards and return vntol
+and abstol to their defaults.
