@@ -150,9 +150,9 @@ results in the order ff_hot_lowv, ss_cold_highv, ss_cold_rclow, ff_hot_rchigh.
    * - flash
      - thresholds
      - flash_threshold_error, both speeds (mV)
-     - THRESHOLDS
+     - 1.31, 1.13, 1.31, 1.44
      - at most 2
-     - THRESHOLDS_VERDICT
+     - met
    * - flash_comp
      - flashcomp
      - offset_mv, nominal draw (mV)
@@ -193,4 +193,6 @@ been analysed yet. track_lag reads 5.52 ns at ff_hot_rchigh, where the
 capacitors are at their high corner. Most of the lag is the array capacitance
 over the input pair's transconductance, and a pair 1.5 times wider gave
 4.66 ns at ss_cold in a trial run on the schematic, which was not adopted.
-Both rows hold at the five corners of the limits file.
+ota_a0 holds at the five corners of the limits file. track_lag also misses at
+ss_cold and ss_hot in the CI run with the gain stage extracted (5.56 and
+5.37 ns), and stands in the pending list under its own row.
