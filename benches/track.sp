@@ -95,6 +95,9 @@ meas tran src_rise when source = 0 rise = 1 td = $&from
 meas tran cap_rise when stored = 0 rise = 1 td = $&from
 meas tran src_fall when source = 0 fall = 1 td = $&from
 meas tran cap_fall when stored = 0 fall = 1 td = $&from
+let bottom = bottom_p - bottom_n
+meas tran bot_rise when bottom = 0 rise = 1 td = $&from
+meas tran bot_fall when bottom = 0 fall = 1 td = $&from
 meas tran gen_rise when generator = 0 rise = 1 td = $&from
 meas tran gen_fall when generator = 0 fall = 1 td = $&from
 meas tran amp_src max source from = $&from to = $&tend
@@ -104,6 +107,8 @@ let lag_fall = (cap_fall - src_fall) * 1e9
 let lag = (lag_rise + lag_fall) / 2
 let pin_lag = (src_rise - gen_rise + src_fall - gen_fall) * 0.5e9
 echo "sample lag: $&lag_rise ns at the rising crossing, $&lag_fall ns at the falling; amplitude $&amp_cap V of $&amp_src V"
+let bottom_lag = (bot_rise - src_rise + bot_fall - src_fall) * 0.5e9
+echo "of which the bottom plates lag the pins by $&bottom_lag ns and the summing nodes add the rest"
 echo "source_lag_ns = $&pin_lag"
 
 echo "reset_cm_offset_mv = $&reset_cm"

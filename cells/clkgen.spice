@@ -68,10 +68,13 @@ XM32 PH1E   ph1eb  VDD  VDD  sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 nf=2 AS=3.89
 
 * ---- FCLK ----------------------------------------------------------------------
 
-* One inverter from the PH1E pin keeps the skew to its own delay. The strong
-* pfet raises the trip point, so FCLK starts early in the fall of PH1E.
-XM33 FCLK   PH1E   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AS=0.4872 AD=0.4872 PS=3.94 PD=3.94
-XM34 FCLK   PH1E   VDD  VDD  sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 nf=2 AS=3.898 AD=1.949 PS=28.04 PD=14.02
+* One inverter from ph1ei, the node that the PH1E driver follows, so FCLK rises
+* as ph1eb does, one driver delay before PH1E falls. The flash's own switches
+* then open before the autozero switches, whose channel charge moves the pins'
+* common mode by about 9 mV at ff_cold (doc/failures.md, entry 28). The strong
+* pfet raises the trip point, so FCLK starts early in the fall of ph1ei.
+XM33 FCLK   ph1ei  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 AS=0.4872 AD=0.4872 PS=3.94 PD=3.94
+XM34 FCLK   ph1ei  VDD  VDD  sky130_fd_pr__pfet_01v8 W=13.44 L=0.15 nf=2 AS=3.898 AD=1.949 PS=28.04 PD=14.02
 
 * ---- PH1 = PH1E with its fall held ---------------------------------------------
 

@@ -189,7 +189,9 @@ lists the cases of that review. A bench named here is one of
      - Each flash comparator samples its four inputs onto its own 0.4 pF
        capacitors through low-VT transmission gates and fires two inverter
        delays after they open, so its kickback lands on the held nodes and
-       never on the pins or taps.
+       never on the pins or taps. FCLK rises one driver delay before PH1E
+       falls, so the flash has sampled before the autozero switches' charge
+       moves the pins (doc/failures.md, entry 28).
      - thresholds bench: project row flash_threshold_error at every corner
        and both speeds; monitor bench: monitor_tt_error.
    * - 14
@@ -284,6 +286,9 @@ lists the cases of that review. A bench named here is one of
      - A track-lag line of 5 ns, and the project's lag rows tightened to 5 ns
        at 500 kS/s and 25 ns at 100 kS/s.
      - track bench: track_lag and track_lag_monitor at every corner.
+       track_lag misses at ss_cold and ss_hot with the drawn stage and stands
+       in signoff/pending after three recorded attempts (doc/failures.md,
+       entry 29).
    * - 25
      - The noise budget left out the OTA noise sampled when autozero opens,
        about 69 uV at the input at 125 C, so the 65 dB stretch row misses.

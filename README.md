@@ -55,7 +55,7 @@ The table below gives each leaf block and what sets its design.
 | ota_fc | `cells/ota_fc.spice` | Folded cascode with a low-VT NMOS pair, top sources near weak inversion and a 0.4 pF MIM unit on each output for the gain-1 phase margin. |
 | gs_core | `cells/gs_core.spice` | Units of 1, 1, 2 and 4 times 0.4 pF a side, bottom-plate and autozero switches, switched-capacitor CMFB, and a track-state common-mode loop that drives CMC from a one-eighth replica of the fold node. Every switch that passes a mid-supply level is low-VT, sized at ss, -40 C and 1.71 V. |
 | gain_stage | `layout/gain_stage.py` | ota_fc with gs_core, drawn as one cell: a 6 by 6 common-centroid array with a dummy ring under a grounded met3 mesh, shielded bottom-plate routes, an interdigitated input pair and guard rings. |
-| clkgen | `cells/clkgen.spice` | Phases in a fixed edge order from the logic's enables. |
+| clkgen | `cells/clkgen.spice` | Phases in a fixed edge order from the logic's enables. FCLK rises one driver delay before PH1E falls, so the flash samples before the autozero switches open. |
 | ladder | `cells/ladder.spice` | 20 equal res_high_po units, each tap on 2 pF. |
 | flash_comp | `cells/flash_comp.spice` | Two-pair StrongARM that first samples its four inputs onto its own 0.4 pF capacitors through low-VT switches, then fires, so its kickback never reaches the input pins or the taps. |
 | cdac | `cells/cdac.spice` | Binary array with bottom-plate sampling. |

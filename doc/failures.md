@@ -290,3 +290,57 @@ abstol) read -101 in 714 CPU s, and with guards every 0.2 ns and device bypass
 but default vntol and abstol it read -102 in 463 CPU s (425 s with the looser
 tolerances). The decks keep the bypass and the sparser guards and return vntol
 and abstol to their defaults.
+
+## 28. Flash thresholds moved outward by the autozero switches' charge
+
+After the gain stage's switches became low-VT and wider, flash_threshold_error
+read 2.44 mV at ff_cold and 1.88 mV at ff_hot against 2 (thresholds bench,
+extracted gain stage, CI run of 57f1089). At ff_cold the six errors were
++2.31, +1.06, +0.56 mV and their mirror images, nearly in proportion to the
+thresholds, which points at a common-mode difference between the held pins
+and taps: the two-pair comparator turns it into a threshold move that grows
+with the differential level. A copy of the thresholds deck at ff_cold, run
+once at the +1/8 threshold with the pins, taps, PH1E, FCLK and the held nodes
+of comparator 0 saved, showed PH1E at 50% 0.04 ns before FCLK and 0.09 ns
+before the flash's sampling gate: by then the autozero switches had opened and
+their channel charge had pulled the summing nodes down by 10.9 mV and, through
+the array, the pins by 9.1 mV in common mode, while the taps moved 0.6 mV. The
+held common-mode difference was 1.6 mV.
+
+FCLK is now one inverter from ph1ei, the node that the PH1E driver follows,
+so it rises one driver delay before PH1E falls (clkgen_fclk_skew 0.15 to 0.24
+ns over the five corners, limit 0.3; clkgen bench, schematic). The same copy
+of the deck then held a common-mode difference of 0.2 mV, and
+flash_threshold_error reads 0.31 mV at ff_cold and ff_hot at both speeds
+(thresholds bench, extracted gain stage). The flash now samples about 0.15 ns
+before the gain stage does, which shortens the disagreement that track_lag
+measures by as much.
+
+## 29. Track lag over 5 ns at the slow corners, three attempts (open)
+
+With the gain stage drawn, track_lag read 5.56 ns at ss_cold and 5.37 ns at
+ss_hot against 5 (track bench, extracted gain stage, CI run of 57f1089). The
+track bench now also prints how far the bottom plates lag the pins: 0.58 ns at
+ss_cold (extracted), so the summing nodes carry the rest. In track the array's
+charging current flows through the autozero switches into the OTA outputs,
+which the unity feedback holds at an impedance of 1/gm of the input pair, so
+the lag is about C/gm: 3.2 pF over 0.72 mS is 4.4 ns at ss_cold.
+
+- Attempt 1, an input pair 1.5 times wider: 4.66 ns against 4.90 ns at ss_cold
+  (track bench, schematic). The pair runs near weak inversion, where width adds
+  little gm. Not adopted (about 5.3 ns extracted by the same wiring share).
+- Attempt 2, autozero switches twice as wide (32 um, four fingers), drawn and
+  extracted, DRC and LVS clean: 5.56 ns extracted and 4.90 ns on the schematic
+  at ss_cold, the same as before to 0.01 ns, which shows that the switch is not
+  in the lag. Not adopted.
+- Attempt 3, 25% more tail current (30 fingers), top sources of 72 fingers, the
+  pair 1.5 times wider and the replica scaled with them (XMR3 nine fingers, XMT
+  W 2.5): 4.09 ns at ss_cold and 3.96 ns at ss_hot (schematic), but the fold
+  branch falls to 13.5 uA, which lowers the fold pole: ota_pm_gain1 read 47.4
+  deg and cmfb_pm 31.4 deg at ss_cold and 100 kS/s, and loop_cm_offset 17.3 mV
+  (loop bench, schematic). Not adopted.
+
+The row stays in signoff/pending at 5.56 ns. A fix needs more OTA current with
+the fold branch kept at its 16 uA, so the top sources, the sinks and the
+replica all scale, the gain-1 compensation is set again, and the stage is
+redrawn.
