@@ -178,6 +178,12 @@ results in the order ff_hot_lowv, ss_cold_highv, ss_cold_rclow, ff_hot_rchigh.
      - none
      - recorded
 
+The clkgen and thresholds rows above are from the revision before FCLK was
+moved one driver ahead of PH1E (doc/failures.md, entry 28), and they have not
+been run again at the crossings since. At the five corners that change took
+clkgen_fclk_skew from 0.03 to 0.06 ns up to 0.15 to 0.24 ns, and
+flash_threshold_error from at most 2.44 mV to at most 0.31 mV.
+
 The cdac has no bench of its own and is exercised only in the path and
 monitor runs, which were not run at the crossings. The track bench at
 ff_hot_lowv printed reset_cm_offset before the configuration listed that

@@ -65,7 +65,7 @@ The table below gives each leaf block and what sets its design.
 ## 3. Results
 
 The figures below were printed by `signoff run signoff/dapra.toml`, run by
-`.ci/run` in a fresh clone of commit 57f1089 (report in
+`.ci/run` in a fresh clone of commit 5e6eb9b (report in
 `build/signoff/dapra/`), at tt and at the corners ss_cold, ss_hot, ff_cold and
 ff_hot. Mismatch figures are from 20 fixed-seed samples at tt. Every bench that
 instantiates gain_stage (path, monitor, gainstage, track and thresholds)
@@ -77,9 +77,9 @@ gives the rows of the specification.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 1 LSB | 131 LSB (ff_cold), see below | missed at ff_cold in that run |
-| path_tt_monotonic, path_monotonic (ext) | at least 0 LSB | 4.5 LSB | -84 LSB (ff_cold), see below | missed at ff_cold in that run |
-| monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 2 LSB | tt only | met |
+| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold), see below | missed at ss_cold |
+| path_tt_monotonic, path_monotonic (ext) | at least 0 LSB | 4.5 LSB | 1.5 LSB (ss_cold) | met |
+| monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
 | power_500k (ext) | at most 0.85 mW | 0.331 mW | tt only | met |
 | power_100k (ext) | at most 0.36 mW | 0.101 mW | tt only | met |
 | gain_ratio_error (ext) | at most 0.5 % | 0.109 % | 0.129 % (ff_hot) | met |
@@ -90,14 +90,14 @@ gives the rows of the specification.
 | model_dnl, model_sndr, model_dr, model_agreement | see the limits file | | | model not built |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the limits file | | | not built |
 
-In that run path read -245 mV at ff_cold as M = +30, while the other eleven
-inputs at ff_cold and every input at the other corners converted within 1 LSB.
-The cause was the solver's vntol and abstol, loosened in the same change as
-the device bypass (doc/failures.md, entry 27). The decks now keep the default
-tolerances, and a path deck cut to 8.3 us at ff_cold then read -102 against an
-ideal -101. The whole path run at ff_cold has not been repeated with the
-default tolerances, so the rows above stand as that run printed them, and the
-path rows are not in `signoff/pending`.
+In that run path read 67.5 mV at ss_cold as M = 48 in place of 55, while
+the other eleven inputs at ss_cold and every input at the other corners
+converted within 1 LSB; ff_cold, which missed with the looser solver
+tolerances of the run before, converted within 1 LSB. The same deck, rerun
+outside CI with the gain-stage, CDAC, comparator and SAR-register nodes saved
+(four threads), converted all twelve inputs within 0 LSB, and so did a slice
+of it cut to 10.3 us, so the cause is not found yet (doc/failures.md, entry
+30). The row stands in `signoff/pending` with that figure.
 
 The project's own rows are in the next table.
 
@@ -105,29 +105,31 @@ The project's own rows are in the next table.
 |---|---|---|---|---|
 | ota_a0 (sch) | at least 76 dB | 85.7 dB | 78.1 dB (ss_hot) | met |
 | clkgen_ph2_after_sars (sch) | at least 0.5 ns | 1.40 ns | 0.94 ns (ff_hot) | met |
-| clkgen_ph1_after_ph2 (sch) | at least 2 ns | 5.00 ns | 3.26 ns (ff_cold) | met |
-| clkgen_fclk_skew (sch) | at most 0.3 ns | 0.050 ns | 0.063 ns (ss_cold) | met |
+| clkgen_ph1_after_ph2 (sch) | at least 2 ns | 5.22 ns | 3.45 ns (ff_cold) | met |
+| clkgen_fclk_skew (sch) | at most 0.3 ns | 0.176 ns | 0.243 ns (ss_hot) | met |
 | clkgen_sclk_after_sars (sch) | at least 0 ns | 49.97 ns | 49.87 ns (ss_hot) | met |
 | loop_cm_offset (sch) | at most 20 mV | 4.0 mV | 9.5 mV (ff_cold) | met |
 | loop_saturation (sch) | at least 0 mV | 46.6 mV | 40.5 mV (ff_cold) | met |
-| track_lag, 500 kS/s (ext) | at most 5 ns | 3.98 ns | 5.56 ns (ss_cold) | open |
+| track_lag, 500 kS/s (ext) | at most 5 ns | 3.98 ns | 5.56 ns (ss_cold) | open after three attempts |
 | track_lag_monitor, 100 kS/s (ext) | at most 25 ns | 16.96 ns | 23.4 ns (ss_cold) | met |
 | reset_cm_offset (ext) | at most 20 mV | 3.4 mV | 7.2 mV (ss_cold) | met |
-| flash_threshold_error, both speeds (ext) | at most 2 mV | 1.44 mV | 2.44 mV (ff_cold) | open |
+| flash_threshold_error, both speeds (ext) | at most 2 mV | 0.19 mV | 0.31 mV (ff_cold) | met |
 | flash_comp_offset_sigma (sch) | at most 1.8 mV | 1.67 mV | tt only | met |
 | sar_comp_offset_sigma (sch) | at most 0.8 mV | 0.58 mV | tt only | met |
 | sar_comp_offset (sch) | at most 1 mV | 0.002 mV | 0.002 mV | met |
 
-The rows marked open stand in `signoff/pending` with their figures, and so do
-the misses of the crossings runs (`doc/crossings.rst`). The planted start-up
-fault of the bias block was caught (faults PASS). That CI run stopped after
-`signoff/dapra.toml`, so it did not run `signoff/gainstage.toml`. Its own run,
-`signoff run signoff/gainstage.toml` on the same files, ended in SIGNOFF PASS:
-zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, the ratio
-error 0.098 to 0.129 % extracted at the five corners, and the planted layout
-fault caught (0.534 % at tt and up to 0.608 % at ff_hot). The drawn cell is
-329 by 283.5 um, and its extracted wiring adds 6.75 pF in all, with 78 fF
-(SUMP) and 130 fF (SUMN) on the summing nodes.
+FCLK now rises one driver delay before PH1E falls, which took
+flash_threshold_error from 2.44 mV at ff_cold to 0.31 mV (doc/failures.md,
+entry 28). track_lag stays open after three recorded attempts (entry 29). The
+rows marked open or missed stand in `signoff/pending` with their figures, and
+so do the misses of the crossings runs (`doc/crossings.rst`). The planted
+start-up fault of the bias block was caught (faults PASS). The same CI run
+ran `signoff run signoff/gainstage.toml` side by side, which ended in SIGNOFF
+PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match,
+the ratio error 0.098 to 0.129 % extracted at the five corners, and the
+planted layout fault caught. The drawn cell is 329 by 283.5 um, and its
+extracted wiring adds 6.75 pF in all, with 78 fF (SUMP) and 130 fF (SUMN) on
+the summing nodes.
 
 ## 4. Sign-off
 
@@ -158,20 +160,21 @@ CI, recorded in `doc/crossings.rst`). CI runs `.ci/run`, which installs what it
 uses and calls `make test`.
 
 The whole-converter runs are long. The table below gives the wall time of each
-run in the CI run above, one ngspice thread each with eight sharing eight
-cores, with the solver settings of that commit (vntol 1e-5 and abstol 1e-10,
-which a slice at ff_cold showed to cost about 8% less than the defaults that
-the decks now use). The goal of 15 minutes for path at every corner is not met
-and stands in `signoff/pending`. Each monitor run meets its goal of 25
-minutes. The whole `.ci/run` took 58 minutes for `signoff/dapra.toml`, which
-now runs side by side with `signoff/gainstage.toml` (30 minutes on two cores
-when run alone).
+run in the CI run above, one ngspice thread each. Both configurations ran side
+by side, so thirteen runs shared the eight cores while path and monitor ran,
+and two debug runs of the path deck outside CI shared the machine for about
+the last 40 minutes. Read from ps near their ends, the path runs took about 28
+CPU minutes at tt and 33 to 35 at ss_cold and ff_cold, against the goal of 15
+(in `signoff/pending`). The CPU time of the monitor runs was not read in this
+run; they were still running after 31 minutes with 19 to 20 CPU minutes each,
+against their goal of 25. The whole `.ci/run` took 87 minutes, within the
+bound of 90 by little.
 
-| Run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| path, 28.3 us | 23.5 min | 25.7 min | 20.8 min | 26.2 min | 21.7 min |
-| monitor, 28.3 us a group | 19.9 and 20.1 min | | | | |
-| gainstage, extracted (run of signoff/gainstage.toml, two at once) | 5.0 min | 5.2 min | 4.7 min | 6.3 min | 5.5 min |
+| path, 28.3 us | 43.4 min | 45.1 min | 39.8 min | 48.7 min | 41.4 min |
+| monitor, 28.3 us a group | 38.6 and 39.3 min | | | | |
+| gainstage, extracted | 15.1 min | 14.5 min | | | |
 
 ## 6. Layout of the repository
 

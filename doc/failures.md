@@ -344,3 +344,20 @@ The row stays in signoff/pending at 5.56 ns. A fix needs more OTA current with
 the fold branch kept at its 16 uA, so the top sources, the sinks and the
 replica all scale, the gain-1 compensation is set again, and the stage is
 redrawn.
+
+## 30. One word wrong at ss_cold that a rerun does not repeat (open)
+
+The CI run of 5e6eb9b read 67.5 mV at ss_cold as M = 48 in place of 55
+(path_error 7 LSB, path bench, extracted gain stage), while the other eleven
+inputs at ss_cold and every input at the other corners converted within
+1 LSB. The low three bits of the wrong word are all zero, which a SAR sequence
+that lost its last three bit cycles would leave, as in entry 13. Two copies of
+the deck were run outside CI before changing anything: one cut to 10.3 us
+with the inputs -57.5, 57.5 and 67.5 mV, and the whole 28.3 us deck with the
+clock phases, flash outputs, gain-stage outputs and summing nodes, CDAC tops,
+comparator output and the SAR register saved. Both ran with four threads of
+device evaluation, where the CI runs use one, and both converted every input
+within 1 LSB (the whole deck within 0 LSB), so the waveform of the failing
+frame has not been seen yet. The next step is the whole deck with one thread,
+as CI runs it, and the same nodes saved. The row stays in signoff/pending with
+its figure until then.
