@@ -66,7 +66,9 @@ The table below gives each leaf block and what sets its design.
 
 The figures below were printed by `signoff run signoff/dapra.toml`, run by
 `.ci/run` in a fresh clone of commit 5e6eb9b (report in
-`build/signoff/dapra/`), at tt and at the corners ss_cold, ss_hot, ff_cold and
+`build/signoff/dapra/`), and printed again, every figure the same, by the
+`.ci/run` of commit aaad02d, which ended in SIGNOFF OPEN with every failing
+item on the pending list, at tt and at the corners ss_cold, ss_hot, ff_cold and
 ff_hot. Mismatch figures are from 20 fixed-seed samples at tt. Every bench that
 instantiates gain_stage (path, monitor, gainstage, track and thresholds)
 simulated its extracted layout, and those figures are marked (ext). The ota
@@ -163,12 +165,15 @@ The whole-converter runs are long. The table below gives the wall time of each
 run in the CI run above, one ngspice thread each. Both configurations ran side
 by side, so thirteen runs shared the eight cores while path and monitor ran,
 and two debug runs of the path deck outside CI shared the machine for about
-the last 40 minutes. Read from ps near their ends, the path runs took about 28
-CPU minutes at tt and 33 to 35 at ss_cold and ff_cold, against the goal of 15
-(in `signoff/pending`). The CPU time of the monitor runs was not read in this
-run; they were still running after 31 minutes with 19 to 20 CPU minutes each,
-against their goal of 25. The whole `.ci/run` took 87 minutes, within the
-bound of 90 by little.
+26 of its 87 minutes, one of them with four threads. The CPU times were read
+from ps near the end of each run in the second CI run, on aaad02d, with
+nothing else on the machine for most of it: path took 32.3 CPU minutes at tt,
+29.8 at ss_hot, 30.3 at ff_hot, 34.9 at ss_cold and 36.8 at ff_cold, against
+the goal of 15, and monitor 28.6 and 28.0, against the goal of 25. Both goals
+stand in `signoff/pending`. Thirteen runs on eight cores slow each run, and
+the same monitor runs took 19.9 and 20.1 minutes of wall time, so at most as
+many CPU minutes, when eight runs shared the cores (CI run of 57f1089). The whole `.ci/run` took 87 minutes on 5e6eb9b, within the bound of 90 by
+little, and 77 minutes on aaad02d.
 
 | Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
