@@ -181,8 +181,10 @@ results in the order ff_hot_lowv, ss_cold_highv, ss_cold_rclow, ff_hot_rchigh.
 The clkgen and thresholds rows above are from the revision before FCLK was
 moved one driver ahead of PH1E (doc/failures.md, entry 28), and they have not
 been run again at the crossings since. At the five corners that change took
-clkgen_fclk_skew from 0.03 to 0.06 ns up to 0.15 to 0.24 ns, and
-flash_threshold_error from at most 2.44 mV to at most 0.31 mV.
+clkgen_fclk_skew from at most 0.063 ns (CI run of 57f1089, schematic) to 0.15
+to 0.24 ns (CI run of 5e6eb9b, schematic), and flash_threshold_error from at
+most 2.44 mV to at most 0.31 mV (thresholds bench in the same two runs,
+extracted gain stage).
 
 The cdac has no bench of its own and is exercised only in the path and
 monitor runs, which were not run at the crossings. The track bench at

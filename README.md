@@ -121,8 +121,9 @@ The project's own rows are in the next table.
 | sar_comp_offset (sch) | at most 1 mV | 0.002 mV | 0.002 mV | met |
 
 FCLK now rises one driver delay before PH1E falls, which took
-flash_threshold_error from 2.44 mV at ff_cold to 0.31 mV (doc/failures.md,
-entry 28). track_lag stays open after three recorded attempts (entry 29). The
+flash_threshold_error from 2.44 mV at ff_cold in the CI run of 57f1089 to
+0.31 mV in the run above (thresholds bench, extracted gain stage;
+doc/failures.md, entry 28). track_lag stays open after three recorded attempts (entry 29). The
 rows marked open or missed stand in `signoff/pending` with their figures, and
 so do the misses of the crossings runs (`doc/crossings.rst`). The planted
 start-up fault of the bias block was caught (faults PASS). The same CI run

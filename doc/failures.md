@@ -1,6 +1,8 @@
 # Dapra design failures
 
-Each entry records a failure met during design, its cause and its fix. Figures
+Each entry records a failure met during design, its cause and its fix. Trial
+figures in entries 28 to 30 are from `signoff sim signoff/dapra.toml BENCH
+--corner C` runs on the trial netlists unless a CI run is named. Figures
 are from schematic runs at tt unless another corner is named.
 
 ## 1. Flash comparator offset sigma of 3.1 mV
@@ -309,10 +311,12 @@ held common-mode difference was 1.6 mV.
 
 FCLK is now one inverter from ph1ei, the node that the PH1E driver follows,
 so it rises one driver delay before PH1E falls (clkgen_fclk_skew 0.15 to 0.24
-ns over the five corners, limit 0.3; clkgen bench, schematic). The same copy
+ns over the five corners, limit 0.3; clkgen bench, schematic, CI run of
+5e6eb9b). The same copy
 of the deck then held a common-mode difference of 0.2 mV, and
 flash_threshold_error reads 0.31 mV at ff_cold and ff_hot at both speeds
-(thresholds bench, extracted gain stage). The flash now samples about 0.15 ns
+(`signoff sim signoff/dapra.toml thresholds --corner ff_cold,ff_hot`, and the
+CI run of 5e6eb9b at all five corners, extracted gain stage). The flash now samples about 0.15 ns
 before the gain stage does, which shortens the disagreement that track_lag
 measures by as much.
 
