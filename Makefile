@@ -47,12 +47,19 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the drawn cell's runs fill the
-# cores that the long whole-converter runs leave idle.
+# The configurations run side by side on cores of their own: six for
+# signoff/dapra.toml, whose seven whole-converter runs of 25 to 34 minutes
+# start first, and two for the drawn cell's runs. Eight cores, eight runs: with
+# both on all eight, thirteen runs shared them and a path run took 50 minutes
+# of its 60.
+SIGNOFF_CORES_dapra     := 6
+SIGNOFF_CORES_gainstage := 2
+
 signoff: rtl gds
 	@status=0; pids=""; for config in $(CONFIGS); do \
-	  log=build/$$(basename $$config .toml).signoff.log; \
-	  $(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); log=build/$$name.signoff.log; \
+	  case $$name in dapra) cores=$(SIGNOFF_CORES_dapra);; *) cores=$(SIGNOFF_CORES_gainstage);; esac; \
+	  $(SIGNOFF) run -j $$cores $$config > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

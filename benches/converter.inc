@@ -64,8 +64,8 @@ Cdrdy drdy 0 10f
 
 * ---- solver ------------------------------------------------------------------
 * KLU halves the CPU time. The step guards bound the steps at the clock edges,
-* so the largest step elsewhere can be 20 ns. Device bypass skips the idle
-* logic cells. Keep vntol and abstol at their defaults: with 1e-5 and 1e-10
-* beside the bypass, the gain stage settled to a wrong output in one frame at
-* ff_cold.
-.option method=gear reltol=1e-3 klu bypass=1
+* so the largest step elsewhere can be 20 ns. Keep vntol and abstol at their
+* defaults (entry 27 of doc/failures.md). Device bypass stays off: with it, a SAR
+* flip-flop at ss_cold took the other state in one 1.5 ns step with its clock
+* idle, and one word read 7 LSB low (entry 30).
+.option method=gear reltol=1e-3 klu bypass=0

@@ -79,7 +79,7 @@ gives the rows of the specification.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold), see below | missed at ss_cold |
+| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold) in that run; 0 LSB after the fix below | met after the fix, see below |
 | path_tt_monotonic, path_monotonic (ext) | at least 0 LSB | 4.5 LSB | 1.5 LSB (ss_cold) | met |
 | monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
 | power_500k (ext) | at most 0.85 mW | 0.331 mW | tt only | met |
@@ -94,12 +94,13 @@ gives the rows of the specification.
 
 In that run path read 67.5 mV at ss_cold as M = 48 in place of 55, while
 the other eleven inputs at ss_cold and every input at the other corners
-converted within 1 LSB; ff_cold, which missed with the looser solver
-tolerances of the run before, converted within 1 LSB. The same deck, rerun
-outside CI with the gain-stage, CDAC, comparator and SAR-register nodes saved
-(four threads), converted all twelve inputs within 0 LSB, and so did a slice
-of it cut to 10.3 us, so the cause is not found yet (doc/failures.md, entry
-30). The row stands in `signoff/pending` with that figure.
+converted within 1 LSB. The cause was the solver's device bypass, which let a
+SAR flip-flop take the other state with its clock idle (doc/failures.md, entry
+30). With bypass off, a copy of the ss_cold deck run as signoff runs it read
+all twelve inputs at 0 LSB, and `signoff sim signoff/dapra.toml path --corner
+tt,ff_cold` read 0 and 1 LSB and `... monitor --corner tt` 1 and 0 LSB in its
+two groups (extracted gain stage, working tree after 1083a49). The CI run of
+the commit that turns bypass off is named in the closing note of its stop.
 
 The project's own rows are in the next table.
 
@@ -163,18 +164,16 @@ CI, recorded in `doc/crossings.rst`). CI runs `.ci/run`, which installs what it
 uses and calls `make test`.
 
 The whole-converter runs are long. The table below gives the wall time of each
-run in the CI run above, one ngspice thread each. Both configurations ran side
-by side, so thirteen runs shared the eight cores while path and monitor ran,
-and two debug runs of the path deck outside CI shared the machine for about
-26 of its 87 minutes, one of them with four threads. The CPU times were read
-from ps near the end of each run in the second CI run, on aaad02d, with
-nothing else on the machine for most of it: path took 32.3 CPU minutes at tt,
-29.8 at ss_hot, 30.3 at ff_hot, 34.9 at ss_cold and 36.8 at ff_cold, against
-the goal of 15, and monitor 28.6 and 28.0, against the goal of 25. Both goals
-stand in `signoff/pending`. Thirteen runs on eight cores slow each run, and
-the same monitor runs took 19.9 and 20.1 minutes of wall time, so at most as
-many CPU minutes, when eight runs shared the cores (CI run of 57f1089). The whole `.ci/run` took 87 minutes on 5e6eb9b, within the bound of 90 by
-little, and 77 minutes on aaad02d.
+run in the CI run of 5e6eb9b, one ngspice thread each, with device bypass on.
+Both configurations ran side by side on all eight cores each, so thirteen
+runs shared the eight cores while path and monitor ran. With bypass off (entry
+30) a path run takes 28.3 minutes at tt and 31.8 at ff_cold and a monitor run
+25.0 and 25.2 (signoff sim runs of the working tree after 1083a49, six runs
+on eight cores, about as many CPU minutes), and a copy of the ss_cold deck
+took 32.8 CPU minutes alone, against the goals of 15 and 25, which stand in
+`signoff/pending`. `make signoff` therefore runs signoff/dapra.toml on six
+cores and signoff/gainstage.toml on two, so that no run shares a core. The
+whole `.ci/run` took 87 minutes on 5e6eb9b and 77 minutes on aaad02d.
 
 | Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -349,19 +349,43 @@ the fold branch kept at its 16 uA, so the top sources, the sinks and the
 replica all scale, the gain-1 compensation is set again, and the stage is
 redrawn.
 
-## 30. One word wrong at ss_cold that a rerun does not repeat (open)
+## 30. One word wrong at ss_cold: device bypass flipped a SAR flip-flop
 
 The CI run of 5e6eb9b read 67.5 mV at ss_cold as M = 48 in place of 55
-(path_error 7 LSB, path bench, extracted gain stage), while the other eleven
-inputs at ss_cold and every input at the other corners converted within
-1 LSB. The low three bits of the wrong word are all zero, which a SAR sequence
-that lost its last three bit cycles would leave, as in entry 13. Two copies of
-the deck were run outside CI before changing anything: one cut to 10.3 us
-with the inputs -57.5, 57.5 and 67.5 mV, and the whole 28.3 us deck with the
-clock phases, flash outputs, gain-stage outputs and summing nodes, CDAC tops,
-comparator output and the SAR register saved. Both ran with four threads of
-device evaluation, where the CI runs use one, and both converted every input
-within 1 LSB (the whole deck within 0 LSB), so the waveform of the failing
-frame has not been seen yet. The next step is the whole deck with one thread,
-as CI runs it, and the same nodes saved. The row stays in signoff/pending with
-its figure until then.
+(path_error 7 LSB, path bench, extracted gain stage), and the CI run of
+aaad02d read the same word, while the other eleven inputs at ss_cold and every
+input at the other corners converted within 1 LSB. Two copies of the deck run
+with four threads of device evaluation (a 10.3 us slice and the whole deck)
+converted every input within 1 LSB, so the fault hung on the rounding of the
+solve.
+
+The whole deck was then run as signoff runs it (its `.spiceinit`, one
+thread), first with the CDAC tops, comparator output, SCLK, the SAR register
+and the logic clock saved, then again with the inner nodes of the flip-flop
+that drives BP2. Both gave M = 48 on the same 36,418 time points as CI. In
+that frame the comparator decided every bit as its input said (+2.3 mV to 0,
+which the next three decisions make up for, as a SAR without redundancy
+does), and the register held BP = 1011100, BN = 0100011 before the last
+decision, which is the word 56. Then, 10 ns into the last comparison, with the
+logic clock low for 9 ns and no input of the flip-flop moving, BP2's slave
+latch (node a_1108_47# of sky130_fd_sc_hd__dfrtp_1, held at 1.71 V by two
+conducting pfets) fell to 0.02 V in one step from 19,959.8 to 19,961.3 ns,
+the step in which the SAR comparator regenerated. Q fell with it, the word was
+taken at the next edge with bit 2 cleared, and 56 became 48. No current in
+the circuit can do that: it is a solution of the solver's equations, not of
+the circuit.
+
+The path and monitor decks ran with device bypass (entries 16 and 27), which
+reuses a device's last evaluation while its terminals move less than the
+tolerances. The same deck with bypass off (`bypass=0`, one thread) converted
+all twelve inputs at ss_cold to their ideal words, 0 LSB, where the bypass run
+also read two other inputs 1 LSB off; it took 32.8 CPU minutes where the run
+with bypass took 20.3 (user time, with at most three other runs on the
+machine). Fix: the harness benches/converter.inc sets
+`bypass=0`. With it, path read 0 LSB at tt and 1 LSB at ff_cold and monitor
+1 and 0 LSB in its two groups (`signoff sim signoff/dapra.toml path --corner
+tt,ff_cold` and `... monitor --corner tt`, extracted gain stage, six runs on
+the eight cores), in 28.3 and 31.8 minutes of wall time for path and 25.0 and 25.2 for
+monitor, about as many CPU minutes. To keep the whole CI run under 90 minutes with the longer runs,
+`make signoff` now gives signoff/dapra.toml six cores and
+signoff/gainstage.toml two, so that no run shares a core.
