@@ -48,10 +48,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side on cores of their own: six for
-# signoff/dapra.toml, whose seven whole-converter runs of 25 to 34 minutes
-# start first, and two for the drawn cell's runs. Eight cores, eight runs: with
-# both on all eight, thirteen runs shared them and a path run took 50 minutes
-# of its 60.
+# signoff/dapra.toml, whose seven whole-converter runs (20 to 27 minutes each
+# in the CI run of 05ef4ba) start first, and two for the drawn cell's runs.
+# With both on all eight, thirteen runs shared them and a path run took 50
+# minutes of its 60.
 SIGNOFF_CORES_dapra     := 6
 SIGNOFF_CORES_gainstage := 2
 

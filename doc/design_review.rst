@@ -237,9 +237,10 @@ lists the cases of that review. A bench named here is one of
      - The monitor bench runs as two runs of two inputs (deck parameter
        group). Sparser step guards cut the CPU time of a path slice; device
        bypass, which cut it further, was taken out again because it flipped a
-       SAR flip-flop at ss_cold (doc/failures.md, entry 30). A path run takes
-       28 to 34 CPU minutes and a monitor run 25, and the two configurations
-       run side by side on six and two cores, so that no run shares one.
+       SAR flip-flop at ss_cold (doc/failures.md, entry 30). In the CI run
+       of 05ef4ba a path run took 22 to 27 minutes and a monitor run 20, one
+       core each, with the two configurations side by side on six and two
+       cores, so that no run shares one.
      - CPU times recorded in the README; pending rows path_cpu_time and
        monitor_cpu_time while the goals are missed.
    * - 19

@@ -79,7 +79,7 @@ gives the rows of the specification.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold) in that run; 0 LSB after the fix below | met after the fix, see below |
+| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold) in that run; 1 LSB (ss_hot, ff_cold, ff_hot) after the fix below | met after the fix, see below |
 | path_tt_monotonic, path_monotonic (ext) | at least 0 LSB | 4.5 LSB | 1.5 LSB (ss_cold) | met |
 | monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
 | power_500k (ext) | at most 0.85 mW | 0.331 mW | tt only | met |
@@ -97,10 +97,10 @@ the other eleven inputs at ss_cold and every input at the other corners
 converted within 1 LSB. The cause was the solver's device bypass, which let a
 SAR flip-flop take the other state with its clock idle (doc/failures.md, entry
 30). With bypass off, a copy of the ss_cold deck run as signoff runs it read
-all twelve inputs at 0 LSB, and `signoff sim signoff/dapra.toml path --corner
-tt,ff_cold` read 0 and 1 LSB and `... monitor --corner tt` 1 and 0 LSB in its
-two groups (extracted gain stage, working tree after 1083a49). The CI run of
-the commit that turns bypass off is named in the closing note of its stop.
+all twelve inputs at 0 LSB, and the `.ci/run` of 05ef4ba, which turns bypass
+off, read path_error 0 LSB at tt and ss_cold and 1 LSB at ss_hot, ff_cold and
+ff_hot, path_monotonic 3.5 LSB at worst (ff_cold) and monitor_tt_error 1 and
+0 LSB in its two groups (extracted gain stage).
 
 The project's own rows are in the next table.
 
@@ -166,14 +166,14 @@ uses and calls `make test`.
 The whole-converter runs are long. The table below gives the wall time of each
 run in the CI run of 5e6eb9b, one ngspice thread each, with device bypass on.
 Both configurations ran side by side on all eight cores each, so thirteen
-runs shared the eight cores while path and monitor ran. With bypass off (entry
-30) a path run takes 28.3 minutes at tt and 31.8 at ff_cold and a monitor run
-25.0 and 25.2 (signoff sim runs of the working tree after 1083a49, six runs
-on eight cores, about as many CPU minutes), and a copy of the ss_cold deck
-took 32.8 CPU minutes alone, against the goals of 15 and 25, which stand in
-`signoff/pending`. `make signoff` therefore runs signoff/dapra.toml on six
-cores and signoff/gainstage.toml on two, so that no run shares a core. The
-whole `.ci/run` took 87 minutes on 5e6eb9b and 77 minutes on aaad02d.
+runs shared the eight cores while path and monitor ran. Bypass is now off
+(entry 30), which makes each run longer, and `make signoff` runs
+signoff/dapra.toml on six cores and signoff/gainstage.toml on two, so that no
+run shares a core. In the `.ci/run` of 05ef4ba, which took 59 minutes in all,
+path took 22 to 27 minutes of wall time a corner (24 at tt, 26 at ss_cold, 27
+at ff_cold), so at most as many CPU minutes, against the goal of 15, which
+stands in `signoff/pending`; each monitor group took 20 minutes, within the
+goal of 25; and each extracted gainstage run took 4.4 to 5.7 minutes.
 
 | Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -388,4 +388,6 @@ tt,ff_cold` and `... monitor --corner tt`, extracted gain stage, six runs on
 the eight cores), in 28.3 and 31.8 minutes of wall time for path and 25.0 and 25.2 for
 monitor, about as many CPU minutes. To keep the whole CI run under 90 minutes with the longer runs,
 `make signoff` now gives signoff/dapra.toml six cores and
-signoff/gainstage.toml two, so that no run shares a core.
+signoff/gainstage.toml two, so that no run shares a core. The CI run of 05ef4ba then
+read path_error at most 1 LSB at every corner and 0 LSB at ss_cold, in 59
+minutes in all.
