@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables gds layout_png path monitor crossings test pytest signoff pending clean
+.PHONY: all rtl tables gds layout_png curves path monitor edges crossings test pytest signoff pending clean
 
 # ---- whole converter at tt over the path inputs ------------------------------
 all: rtl gds
@@ -15,6 +15,7 @@ all: rtl gds
 	  cat build/signoff/dapra.sim.path/spec/path/tt/post.log; exit $$status
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # ---- sizing tables -------------------------------------------------------------
 tables:
@@ -27,9 +28,20 @@ gds:
 layout_png: gds
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/gain_stage.gds doc/gain_stage_layout.png 900
 
+# ---- datasheet curves from the last sign-off run ------------------------------
+MODEL_RUNS ?= build/signoff/dapra/spec/model
+PATH_RUNS  ?= build/signoff/dapra/spec/path
+
+curves:
+	$(PYTHON) -m dapra.curves $(MODEL_RUNS) $(PATH_RUNS)
+
 monitor: rtl
 	@status=0; $(SIGNOFF) sim signoff/dapra.toml monitor --corner tt || status=$$?; \
 	  cat build/signoff/dapra.sim.monitor/spec/monitor/tt_group_*/post.log; exit $$status
+
+edges: rtl
+	@status=0; $(SIGNOFF) sim signoff/dapra.toml edges --corner tt || status=$$?; \
+	  cat build/signoff/dapra.sim.edges/spec/edges/tt/post.log; exit $$status
 
 # ---- block benches at the supply and temperature crossings, outside CI ----------
 CROSSINGS       := ff_hot_lowv ss_cold_highv ss_cold_rclow ff_hot_rchigh

@@ -1,7 +1,7 @@
 * ==============================================================================
-* converter.inc  Whole-converter harness shared by path and monitor
+* converter.inc  Whole-converter harness shared by path, monitor and edges
 * ==============================================================================
-* The deck sets speed_pin and drives xp and xn before including this file.
+* The deck drives speed_s, xp and xn.
 
 .include $ROOT/cells/gain_stage.spice
 .include $ROOT/cells/flash.spice
@@ -24,7 +24,6 @@ Vclk    clk_s   0 pulse(0 {vdd} 1.5u 1n 1n 49n 100n)
 Rclk    clk_s   clk 50
 Vrst    rst_s   0 pwl(0 0 2.07u 0 2.071u {vdd})
 Rrst    rst_s   rst_n 50
-Vspeed  speed_s 0 pwl(0 0 1u {speed_pin})
 Rspeed  speed_s speed 50
 
 * ---- step guards, bench only ---------------------------------------------------

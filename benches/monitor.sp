@@ -6,6 +6,9 @@ Dapra monitor bench: whole converter at 100 kS/s, two of the four DC inputs a ru
 .param speed_pin = 0
 .include $ROOT/benches/converter.inc
 
+* ---- speed pin ---------------------------------------------------------------
+Vspeed  speed_s 0 pwl(0 0 1u {speed_pin})
+
 * ---- test inputs, one in each exponent range, both signs --------------------
 * group 1 takes E = 0 and E = 1, group 2 takes E = 2 and E = 3
 .param x1 = {group == 1 ?  0.030 :  0.180}

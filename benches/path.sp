@@ -6,6 +6,9 @@ Dapra path bench: whole converter at 500 kS/s, DC inputs either side of each bou
 .param speed_pin = {vdd}
 .include $ROOT/benches/converter.inc
 
+* ---- speed pin ---------------------------------------------------------------
+Vspeed  speed_s 0 pwl(0 0 1u {speed_pin})
+
 * ---- test inputs, 5 mV either side of each exponent boundary -----------------
 .param x1  = -0.255   x2  = -0.245   x3  = -0.130   x4  = -0.120
 .param x5  = -0.0675  x6  = -0.0575  x7  =  0.0575  x8  =  0.0675

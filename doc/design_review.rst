@@ -265,23 +265,34 @@ lists the cases of that review. A bench named here is one of
        circuit fails (38.3 dB at -1 dBFS with thresholds 35% outward).
      - serious
      - The model takes the six in-situ thresholds at the same corner and speed.
-     - Pending with the model: a pytest in which thresholds 35% outward fail
-       model_sndr.
+     - model bench (``dapra/model_bench.py``), which runs the thresholds
+       bench's own bisection at both speeds through the corner's netlist;
+       ``tests/test_model_bench.py``, in which an ideal converter with the six
+       thresholds 35% outward reads 38.2 dB and fails model_sndr, and with exact
+       thresholds reads 48.6 dB.
    * - 22
      - At tt the gain-step error is about 0.1% or less, so a model with no
        finite gain at all would agree within 0.1 pp.
      - serious
-     - The agreement is also taken with the amplify window cut to about
-       0.3 us from the hold-cycle drift, and the worse of the two is reported.
-     - Pending with the model: model_agreement and a pytest in which A0 or
-       the bandwidth off by a factor of two fails it.
+     - The agreement is also taken with the amplify window cut from the
+       hold-cycle drift, and the worse of the two is reported. The extracted
+       stage settles faster than the plan assumed (0.02% left at 0.3 us at
+       tt), so the cut window is 150 ns, where G8/G4 is about 1.8% short.
+     - model bench: model_agreement at tt. ``tests/test_model_bench.py``: the
+       bandwidth off by a factor of two fails it at the figures of the tt run.
+       A0 off by a factor of two fails it where the finite gain carries 0.4 pp
+       (A0 of 60 dB); at tt's 85.7 dB the finite gain carries 0.02 pp of the
+       step, so a factor of two in A0 cannot move the agreement past 0.1 pp
+       there.
    * - 23
      - SPEED loads the counter, IBSEL and the valid flag directly, so a change
        inside the setup window can mark a word that was never converted.
      - serious
      - A two-flop synchroniser, and only its output read at the frame boundary.
-     - Pending with the logic's benches: logic_bench with SPEED changes at
-       every cycle of a frame.
+     - logic bench (``rtl/tb/dapra_ctrl_tb.sv``, RTL and synthesised netlist
+       against a reference model): logic_bench with SPEED changes at every
+       cycle of a frame; the path and monitor runs; ``make edges``, a SPEED
+       change in each direction in the whole converter.
    * - 24
      - The overrange budget left out the track lag, 4.7 mV at the input for
        6 ns at the full-scale slope.
@@ -297,4 +308,6 @@ lists the cases of that review. A bench named here is one of
        about 69 uV at the input at 125 C, so the 65 dB stretch row misses.
      - minor (stretch row)
      - The model includes it. The stretch row needs that noise cut.
-     - Pending with the model: model_dr and model_dr_stretch.
+     - model bench: the OTA noise in track from ``.noise`` shaped by the
+       closed loop, with kT/C, the amplify-phase OTA noise and the SAR
+       comparator's noise, in model_dr and model_dr_stretch.

@@ -29,6 +29,10 @@ module dapra_ctrl (
   localparam logic [6:0] LAST_SLOW  = 7'd64;
   localparam logic [6:0] AMP_END    = 7'd15;
 
+  logic [1:0] speed_sync;
+  logic       speed;
+  logic       first_frame;
+  logic       settle;
   logic [6:0] count;
   logic       last;
   logic       amp_end;
@@ -46,13 +50,39 @@ module dapra_ctrl (
   assign sar_end = sar && step == 3'd7;
   assign hold    = !TRACK && !AMP;
 
+  // ---- speed synchroniser and count -----------------------------------------
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      speed_sync <= 2'b11;
+    else
+      speed_sync <= {speed_sync[0], SPEED};
+  end
+
+  assign speed = speed_sync[1];
+
+  // The synchroniser still holds its reset value at the first edge, so the
+  // first frame after a reset always starts at 500 kS/s. Cycle 1 of that frame
+  // is the first to see the pin, and at 100 kS/s the count moves on from there
+  // as cycle 2 of a slow frame, so the frame keeps the 100 kS/s timing.
+  assign settle = first_frame && count == START_FAST + 7'd1;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      first_frame <= 1'b1;
+    else if (settle)
+      first_frame <= 1'b0;
+  end
+
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       count <= LAST_FAST;
       IBSEL <= 1'b1;
     end else if (last) begin
-      count <= SPEED ? START_FAST : START_SLOW;
-      IBSEL <= SPEED;
+      count <= speed ? START_FAST : START_SLOW;
+      IBSEL <= speed;
+    end else if (settle && !speed) begin
+      count <= START_SLOW + 7'd2;
+      IBSEL <= 1'b0;
     end else begin
       count <= count + 7'd1;
     end
@@ -118,7 +148,7 @@ module dapra_ctrl (
       if (sar_end) begin
         D     <= {exponent, BN[6], BP[5:0], !CMP};
         valid <= 1'b1;
-      end else if (last && SPEED != IBSEL) begin
+      end else if (last && speed != IBSEL) begin
         valid <= 1'b0;
       end
     end

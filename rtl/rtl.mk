@@ -1,13 +1,33 @@
 # ==============================================================================
-# rtl.mk  dapra_ctrl synthesis and SPICE netlist
+# rtl.mk  dapra_ctrl synthesis, SPICE netlist and Icarus benches
 # ==============================================================================
 
-.PHONY: rtl
+.PHONY: rtl logic reset
 rtl: build/dapra_ctrl.spice
 
-build/dapra_ctrl.json: rtl/dapra_ctrl.sv rtl/synth.tcl
+build/dapra_ctrl.json build/dapra_ctrl_gates.v &: rtl/dapra_ctrl.sv rtl/synth.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/dapra_ctrl.yosys.log -c rtl/synth.tcl
 
 build/dapra_ctrl.spice: build/dapra_ctrl.json rtl/netlist.py
 	python3 rtl/netlist.py
+
+# ---- Icarus benches on the RTL and the netlist ---------------------------------
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ICARUS      := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+LOGIC_DUTS  := rtl/dapra_ctrl.sv build/dapra_ctrl_gates.v rtl/tb/dapra_ctrl_netlist.sv
+CELL_FILES  := $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+build/logic/dapra_ctrl_tb.vvp: rtl/tb/dapra_ctrl_tb.sv $(LOGIC_DUTS) $(CELL_FILES)
+	mkdir -p build/logic
+	$(ICARUS) -s dapra_ctrl_tb -o $@ $^
+
+build/reset/dapra_ctrl_reset_tb.vvp: rtl/tb/dapra_ctrl_reset_tb.sv $(LOGIC_DUTS) $(CELL_FILES)
+	mkdir -p build/reset
+	$(ICARUS) -s dapra_ctrl_reset_tb -o $@ $^
+
+logic: build/logic/dapra_ctrl_tb.vvp
+	vvp -n $<
+
+reset: build/reset/dapra_ctrl_reset_tb.vvp
+	vvp -n $<

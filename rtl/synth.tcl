@@ -31,3 +31,7 @@ opt_clean -purge
 # ---- write -------------------------------------------------------------------
 tee -o build/dapra_ctrl.stat.txt stat -liberty $liberty
 write_json build/dapra_ctrl.json
+
+# The benches simulate this netlist beside the RTL, so it takes a name of its own.
+yosys rename dapra_ctrl dapra_ctrl_gates
+write_verilog -noattr build/dapra_ctrl_gates.v

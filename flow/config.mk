@@ -1,0 +1,22 @@
+# ==============================================================================
+# config.mk  ORFS design configuration of dapra_ctrl on sky130hd
+# ==============================================================================
+
+export DESIGN_NAME        = dapra_ctrl
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(DAPRA_ROOT)/rtl/dapra_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(DAPRA_ROOT)/flow/constraint.sdc
+
+# ---- timing corners ----------------------------------------------------------
+LIBERTY                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ---- floorplan and placement -------------------------------------------------
+export CORE_UTILIZATION   = 30
+export PLACE_DENSITY      = 0.55

@@ -14,7 +14,10 @@ Yosys into sky130_fd_sc_hd cells and simulated as the kit's transistors in
 every whole-converter run. The gain stage (the OTA, its switches, the
 common-mode loops and the common-centroid capacitor array) is drawn by
 `layout/gain_stage.py`, and every bench that instantiates it simulates the
-extracted layout.
+extracted layout. A behavioural model in numpy and scipy takes its parameters
+from block runs at each corner and carries the figures that need long records.
+
+The datasheet is `doc/datasheet.md`, with its curves.
 
 ## 1. Block diagram
 
@@ -89,8 +92,19 @@ gives the rows of the specification.
 | ota_pm_gain1, both speeds (sch) | at least 55 deg | 64.5 deg | 60.9 deg (ss_cold) | met |
 | cmfb_pm, both speeds (sch) | at least 55 deg | 66.8 deg | 62.3 deg (ss_cold) | met |
 | bias_startup, both ramps (sch) | at most 10 us | 0 us | 0 us | met |
-| model_dnl, model_sndr, model_dr, model_agreement | see the limits file | | | model not built |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | see the limits file | | | not built |
+| model_dnl (model) | at most 0.5 LSB | 0.047 LSB | 0.047 LSB (every corner) | met |
+| model_sndr (model) | at least 45 dB | 47.7 dB | 47.7 dB (ff_hot) | met |
+| model_dr (model) | at least 62 dB | 65.1 dB | 64.5 dB (ff_hot) | met |
+| model_agreement (model and ext) | at most 0.1 pp | 0.046 pp | tt only | met |
+| logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | tt only | met |
+| flow_violations, flow_setup_slack, flow_hold_slack (OpenROAD) | 0, at least 0 ns | 0, 3.958 ns, 0.167 ns | slow and fast with 5 % derate | met |
+
+The model rows were printed by `signoff sim signoff/dapra.toml model` at each
+corner, the logic rows by `make logic` and `make reset`, and the flow rows by
+`signoff sim signoff/dapra.toml flow`, on the sources that added them, before
+their CI run. The stretch rows read 64.5 dB of dynamic range at ff_hot against
+65 (missed, listed in `signoff/pending`) and at least 47.7 dB of SNDR in monitor
+mode against 47. `doc/datasheet.md` gives every corner.
 
 In that run path read 67.5 mV at ss_cold as M = 48 in place of 55, while
 the other eleven inputs at ss_cold and every input at the other corners
@@ -138,7 +152,8 @@ the summing nodes.
 ## 4. Sign-off
 
 The project needs the `signoff` tool, which judges every bench of
-`signoff/dapra.toml` at the corners and limits of `signoff/dapra.limits.toml`,
+`signoff/dapra.toml` at the corners and limits of `signoff/dapra.limits.toml`
+(the model, the logic's benches and its flow among them),
 and holds the drawn gain stage of `signoff/gainstage.toml` to zero DRC errors
 (the kit's KLayout deck and Magic), an LVS match in netgen and its ratio-error
 row on the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -160,8 +175,14 @@ Further targets are `make tables` (the gm/ID, switch and delay tables of
 `make layout_png` (the picture `doc/gain_stage_layout.png`, written by
 `layout/plot_layout.py`), `make monitor` and `make crossings` (the block benches
 at the supply and temperature crossings of `design/crossings.toml`, outside
-CI, recorded in `doc/crossings.rst`). CI runs `.ci/run`, which installs what it
-uses and calls `make test`.
+CI, recorded in `doc/crossings.rst`). `make logic` and `make reset` are the
+Icarus benches of dapra_ctrl, which signoff runs as the logic and reset benches.
+Each simulates the RTL and its synthesised netlist (the kit's cell models) side
+by side. `make flow` takes dapra_ctrl through the stock OpenROAD flow
+(`flow/run.sh`), `make edges` runs the whole converter at tt through overrange
+inputs and SPEED changes (outside CI), and `make curves` draws the datasheet's
+curves (`dapra/curves.py`) from the last sign-off run. CI runs `.ci/run`,
+which installs what it uses and calls `make test`.
 
 The whole-converter runs are long. The table below gives the wall time of each
 run in the CI run of 5e6eb9b, one ngspice thread each, with device bypass on.
@@ -189,10 +210,11 @@ The table below lists the folders.
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the upper levels gain_stage, flash and dapra |
 | `layout/` | The gdstk script of the drawn gain stage and its picture generator |
-| `rtl/` | dapra_ctrl in SystemVerilog, its synthesis script and the netlister |
+| `rtl/` | dapra_ctrl in SystemVerilog, its synthesis script, the netlister and the Icarus benches (`rtl/tb/`) |
+| `flow/` | The OpenROAD flow script of dapra_ctrl, its configuration and constraints |
 | `benches/` | ngspice decks, one a bench |
-| `dapra/` | Measurement code: output decoding, path error, monotonicity, power |
+| `dapra/` | Measurement code (output decoding, path error, monotonicity, power, SNDR, DNL, dynamic range), the behavioural model, its block runs and the datasheet curves |
 | `design/` | Sizing sweeps and their tables, and the crossings configuration |
 | `signoff/` | Sign-off configurations (`dapra.toml`, and `gainstage.toml` for the drawn cell), the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs and planted faults |
-| `doc/` | Design review, failure records, crossings runs and the layout picture |
+| `doc/` | Datasheet and its curves, design review, failure records, crossings runs and the layout picture |

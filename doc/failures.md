@@ -391,3 +391,47 @@ monitor, about as many CPU minutes. To keep the whole CI run under 90 minutes wi
 signoff/gainstage.toml two, so that no run shares a core. The CI run of 05ef4ba then
 read path_error at most 1 LSB at every corner and 0 LSB at ss_cold, in 59
 minutes in all.
+
+## 31. Model against transistors at the cut amplify window: the previous sample
+
+The first model run at tt (`signoff sim signoff/dapra.toml model --corner tt`,
+extracted gain stage) read model_agreement 0.235 pp against 0.1. At the
+nominal 1 us window the model and the transistors agreed within 0.003 pp on
+every gain step (-0.107 against -0.110 % for G8/G4), once the 0.69 fF of
+extracted wiring from each summing node to its own output was counted in the
+feedback set. At the cut window the transistors read -1.845 % for G8/G4 and
+the model -1.610 %, the value that the nominal frames' own waveform gives at
+the same time.
+
+The saved waveforms showed why. Each cut frame at +0.6 V followed the cut
+frame at -0.6 V, while its nominal twin followed the frame at +0.2 V. Both left
+the hold cycle from the same drift, and 10 ns into amplify the first output
+stood at -0.154 V and the second at -0.015 V. The CDAC's top plates still hold
+the previous sample when amplify starts (its bits are reset to VCM after the
+last decision, in the converter as in the bench), and the bottom plates meet
+the OTA output with that charge, so the first step of amplify follows the
+previous sample. The model takes its settling from the nominal frames, so it
+could not see the cut frames' other history.
+
+Fix: the transient measures each gain between a frame at -0.6 V that follows
+one at +0.6 V and a frame at +0.6 V that follows one at -0.6 V, in both
+windows, so that the model's settling and the cut frames start from the same
+kind of history. A converter with a sine input meets every history, but at
+the nominal window the kick has decayed by exp(-32) and is not seen.
+
+## 32. Model bench too slow for CI
+
+The first model runs took 16 to 18 minutes a corner (`signoff sim
+signoff/dapra.toml model`, ss_hot and ff_hot 16.1 minutes, ss_cold 17.8) and
+21 at tt with the cut frames. CI runs the bench at five corners and again at
+five under the CDAC fault, about 180 CPU minutes, which would have taken the
+whole CI past 85 minutes on eight cores. At ss_hot the time went to the
+gain-stage transient (8.6 minutes), the threshold bisection at both speeds
+(2.5 minutes each) and the track runs (2.3 minutes).
+
+Fix: the transient runs with a 2 ns step limit in place of 0.5 ns. A copy of
+the ss_hot transient took 188 s in place of 515 s, the four gains moved by at
+most 6e-5 relative and the gain steps by 0.006 pp, while 5 ns moved the G4/G2
+step by 0.023 pp and was not taken. The bisection runs at 500 kS/s only and
+the monitor mode takes the same thresholds: the runs at tt, ss_hot and ff_hot
+had found both speeds' six thresholds equal to the bench's 0.25 mV bracket.
