@@ -59,13 +59,16 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side on cores of their own: six for
-# signoff/dapra.toml, whose seven whole-converter runs (20 to 27 minutes each
-# in the CI run of 05ef4ba) start first, and two for the drawn cell's runs.
-# With both on all eight, thirteen runs shared them and a path run took 50
-# minutes of its 60.
-SIGNOFF_CORES_dapra     := 6
-SIGNOFF_CORES_gainstage := 2
+# The configurations run side by side on cores of their own: seven for
+# signoff/dapra.toml, whose seven whole-converter runs start first and each
+# take a core (43 minutes at ff_cold on this machine, in a signoff sim run of
+# dacb4a6's tree), and one for the drawn cell's ten runs (about 4 minutes
+# each, doc/failures.md entry 34). With six cores the seventh whole-converter
+# run waited for the first and the CI run of dacb4a6 took over 109 minutes;
+# with both configurations on all eight, thirteen runs shared them and a path
+# run took 50 minutes of its 60.
+SIGNOFF_CORES_dapra     := 7
+SIGNOFF_CORES_gainstage := 1
 
 signoff: rtl gds
 	@status=0; pids=""; for config in $(CONFIGS); do \

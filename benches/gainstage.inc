@@ -64,7 +64,9 @@ XGS   vdd 0 vinp vinn outp outn vcm vbn vbnc vbp vbpc vbcm ph1e ph1 ph2 fb1 fb2 
 XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-.tran 0.5n 21.2u
+* A step limit of 2 ns, as in the model's stage transient (doc/failures.md,
+* entries 32 and 34): it halves the run and moved the ratio error by 3e-5 pp.
+.tran 0.5n 21.2u 0 2n
 .save v(vdd) v(xp) v(xn) v(outp) v(outn) v(ph1e) v(sars)
 
 .control

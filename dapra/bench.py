@@ -131,21 +131,27 @@ def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
     return values
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) != 2 or argv[1] not in MODES:
-        print(f"usage: python3 -m dapra.bench {{{','.join(MODES)}}}", file=sys.stderr)
-        return 2
+def post(name: str, compute) -> int:
+    """Runs COMPUTE(run folder, supply) on the run that signoff names and
+    prints its figures as `name = number`; a run it cannot read prints why and
+    exits 1."""
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(directory, argv[1], vdd)
+        values = compute(directory, vdd)
     except (measure.MeasurementError, KeyError, ValueError) as error:
-        print(f"{argv[1]}: no figure: {error}", file=sys.stderr)
+        print(f"{name}: no figure: {error}", file=sys.stderr)
         return 1
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
     return 0
 
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: python3 -m dapra.bench {{{','.join(MODES)}}}", file=sys.stderr)
+        return 2
+    return post(argv[1], lambda directory, vdd: figures(directory, argv[1], vdd))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -9,7 +9,6 @@ and prints the figures as `name = number`. Run after the deck, in the project's 
 It exits non-zero when the record is missing, short or garbled.
 """
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -172,17 +171,7 @@ def main(argv: list[str]) -> int:
     if len(argv) != 1:
         print("usage: python3 -m dapra.edges", file=sys.stderr)
         return 2
-    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(directory, vdd)
-    except (measure.MeasurementError, KeyError, ValueError) as error:
-        print(f"edges: no figure: {error}", file=sys.stderr)
-        return 1
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
-    return 0
-
+    return bench.post("edges", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

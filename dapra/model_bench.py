@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from dapra import extract, model, spectrum
-from dapra.measure import FULL_SCALE, SPAN, STEP, MeasurementError
+from dapra.measure import FULL_SCALE, STEP, MeasurementError
 
 BOLTZMANN = 1.380649e-23
 

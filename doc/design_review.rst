@@ -240,7 +240,11 @@ lists the cases of that review. A bench named here is one of
        SAR flip-flop at ss_cold (doc/failures.md, entry 30). In the CI run
        of 05ef4ba a path run took 22 to 27 minutes and a monitor run 20, one
        core each, with the two configurations side by side on six and two
-       cores, so that no run shares one.
+       cores, so that no run shares one. On the present machine, about 1.6
+       times slower, a path run took 38.5 to 43.0 minutes and a monitor run
+       33.8 (signoff sim runs of dacb4a6's tree), and the configurations run
+       on seven and one cores, so that the seven whole-converter runs start
+       together.
      - CPU times recorded in the README; pending rows path_cpu_time and
        monitor_cpu_time while the goals are missed.
    * - 19

@@ -188,13 +188,19 @@ The whole-converter runs are long. The table below gives the wall time of each
 run in the CI run of 5e6eb9b, one ngspice thread each, with device bypass on.
 Both configurations ran side by side on all eight cores each, so thirteen
 runs shared the eight cores while path and monitor ran. Bypass is now off
-(entry 30), which makes each run longer, and `make signoff` runs
-signoff/dapra.toml on six cores and signoff/gainstage.toml on two, so that no
-run shares a core. In the `.ci/run` of 05ef4ba, which took 59 minutes in all,
+(entry 30), which makes each run longer. In the `.ci/run` of 05ef4ba, which
+took 59 minutes in all with the two configurations on six and two cores,
 path took 22 to 27 minutes of wall time a corner (24 at tt, 26 at ss_cold, 27
-at ff_cold), so at most as many CPU minutes, against the goal of 15, which
-stands in `signoff/pending`; each monitor group took 20 minutes, within the
-goal of 25; and each extracted gainstage run took 4.4 to 5.7 minutes.
+at ff_cold), so at most as many CPU minutes, against the goal of 15; each
+monitor group took 20 minutes, within the goal of 25; and each extracted
+gainstage run took 4.4 to 5.7 minutes. The present machine is about 1.6
+times slower: in `signoff sim` runs of dacb4a6's tree, one core a run, path
+took 38.5 minutes at tt and 43.0 at ff_cold, each monitor group 33.8 minutes,
+the model bench 13.7 minutes at tt, and the extracted gainstage run 6.7 minutes
+at ss_cold, 3.6 to 4.0 since its 2 ns step limit (entry 34). The CPU goals that these miss stand in `signoff/pending`. `make
+signoff` now runs signoff/dapra.toml on seven cores, so that its seven
+whole-converter runs each start on a core of their own, and
+signoff/gainstage.toml on one.
 
 | Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

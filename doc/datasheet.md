@@ -84,8 +84,12 @@ DRDY stays low until a whole frame has run after a reset or a change of SPEED.
 Each figure below names its source: (ext) is a transistor run with the drawn
 gain stage extracted, (sch) a schematic run with junction areas and estimated
 wire loads, and (model) the behavioural model with parameters from block runs
-at the same corner. The transistor figures were printed by `signoff run
-signoff/dapra.toml` in the `.ci/run` of commit 05ef4ba. The model figures were
+at the same corner. The transistor figures marked (a) were printed by
+`signoff sim signoff/dapra.toml path --corner C` and `... monitor --corner tt`
+on the tree of commit dacb4a6, whose logic has the SPEED synchroniser; those
+marked (b) by `signoff run signoff/dapra.toml` in the `.ci/run` of commit
+05ef4ba, before it; unmarked transistor figures come from that CI run too.
+The model figures were
 printed by `signoff sim signoff/dapra.toml model --corner CORNER` at each
 corner on the sources of the commit that added the model, before its CI run.
 The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
@@ -96,11 +100,11 @@ The table below gives the rows of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 | 0 | 1 | 1 | 1 | ext |
-| Least step between neighbouring inputs (monotonic) | at least 0 LSB | | | | 3.5 (worst) | | ext |
-| Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 | | | | | ext |
-| Power at 500 kS/s | at most 0.85 mW | 0.331 mW | | | | | ext |
-| Power at 100 kS/s | at most 0.36 mW | 0.101 mW | | | | | ext |
+| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 (a) | 0 (b) | 1 (b) | 8 (a, missed) | 1 (b) | ext |
+| Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (a) | | | -3.5 (a, missed) | | ext |
+| Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 (a) | | | | | ext |
+| Power at 500 kS/s | at most 0.85 mW | 0.332 mW (a) | | | 0.360 mW (a) | | ext |
+| Power at 100 kS/s | at most 0.36 mW | 0.102 mW (a) | | | | | ext |
 | Ratio error between adjacent gains | at most 0.5 % | | | | | 0.129 % (worst) | ext |
 | Ratio error, 20 fixed-seed mismatch samples | at most 0.5 % | 0.137 % | | | | | ext |
 | OTA phase margin at gain 1, both speeds | at least 55 deg | 64.5 | 60.9 (worst) | | | | sch |
@@ -114,7 +118,10 @@ The table below gives the rows of the specification.
 | Gain-step agreement, model against transistors | at most 0.1 pp | 0.046 pp | | | | | model and ext |
 
 Empty cells are corners that the row does not name, or figures that the run
-printed only as the worst corner. The DNL is limited by the ramp's step of
+printed only as the worst corner. The word missed at ff_cold is +245 mV read
+as M = 108 for 100: a step of the solver flipped the flip-flop of BP2 while
+the SAR comparator regenerated, with no input of the flip-flop moving
+(doc/failures.md, entry 33); both path rows stand in `signoff/pending`. The DNL is limited by the ramp's step of
 1/64 LSB at gain 8, so it reads the same at every corner.
 
 The project's own rows, on which the budgets rest, are in `README.md`,

@@ -387,8 +387,9 @@ machine). Fix: the harness benches/converter.inc sets
 tt,ff_cold` and `... monitor --corner tt`, extracted gain stage, six runs on
 the eight cores), in 28.3 and 31.8 minutes of wall time for path and 25.0 and 25.2 for
 monitor, about as many CPU minutes. To keep the whole CI run under 90 minutes with the longer runs,
-`make signoff` now gives signoff/dapra.toml six cores and
-signoff/gainstage.toml two, so that no run shares a core. The CI run of 05ef4ba then
+`make signoff` then gave signoff/dapra.toml six cores and
+signoff/gainstage.toml two, so that no run shares a core (seven and one since
+the CI run of dacb4a6 passed 109 minutes on a slower machine; see the README). The CI run of 05ef4ba then
 read path_error at most 1 LSB at every corner and 0 LSB at ss_cold, in 59
 minutes in all.
 
@@ -435,3 +436,88 @@ most 6e-5 relative and the gain steps by 0.006 pp, while 5 ns moved the G4/G2
 step by 0.023 pp and was not taken. The bisection runs at 500 kS/s only and
 the monitor mode takes the same thresholds: the runs at tt, ss_hot and ff_hot
 had found both speeds' six thresholds equal to the bench's 0.25 mV bracket.
+
+## 33. One word wrong at ff_cold: a solver step flipped a SAR flip-flop (open)
+
+The lost CI run of dacb4a6 read +245 mV at ff_cold as M = 108 in place of
+100 (path_error 8 LSB, path_monotonic -3.5 LSB, path bench, extracted gain
+stage), where the CI run of 05ef4ba read at most 1 LSB. `signoff sim
+signoff/dapra.toml path --corner ff_cold` on dacb4a6's tree gave the same
+word and figures in 43.0 minutes. A copy of the deck cut to 8.3 us, with
++130 mV and then +245 mV at the input, converted both words right, so the
+fault hangs on the run's history, as in entry 30.
+
+Two copies of the whole deck, run as signoff runs it (its `.spiceinit`, one
+thread), saved the comparator, SCLK, the logic clock, the CDAC tops, the SAR
+register and then the inner nodes of the flip-flop that drives BP2 (X111, a
+sky130_fd_sc_hd__dfrtp_1). Both gave M = 108 on the same 36,448 time points
+as the signoff sim run. In that frame the comparator decided every bit as its input said, and the register
+held the word 100 before the last decision. The last decision had 1.4 mV
+across the CDAC tops and began to regenerate 11 ns after SCLK rose, with the
+logic clock low. The solver stepped over it in one step of 0.8 ns, from
+25,962.018 to 25,962.820 ns, and in that step CMP went to 0.14 V and CMPB to
+1.78 V, the wrong way, while X111's slave latch (a_1108_47#) rose from 0 to
+1.75 V and BP2 from 0 to 1.80 V. Its clock nodes (a_27_47# at 1.89 V,
+a_193_47# at 0), its data input and its master latch did not move, so the
+slave's transmission gate was off and nothing drove it. 1 ns later the
+comparator regenerated the right way (CMP 1.89 V), but BP2 stayed set, and
+the word was taken with bit 2 set: 100 became 108. As in entry 30, this is a
+solution of the solver's discrete equations and not of the circuit; there
+device bypass let it through, and here bypass was already off.
+
+The attempts below are copies of the ff_cold deck run by ngspice with the
+same `.spiceinit`, one run a core, each word judged by `dapra.bench`.
+
+Attempt 1: step guards every 0.5 ns from 3 to 21 ns after each falling clock
+edge, where the SAR comparator decides (a repeating PWL source through 1 kOhm,
+like the guards of entry 13). All twelve words read 0 LSB of error (+245 mV
+read M = 100, least step 4.5 LSB, power 0.3595 mW), but the run took 78,687
+time points and 60.5 minutes in place of 36,448 and 43.0, past path's
+60-minute limit, and every whole-converter run of CI would grow with it.
+
+The attempts after it are copies cut to 26.1 us, just past the wrong word; the
+cut copy with no other change (41.4 minutes, 33,425 time points) read the same
+M = 108, so the cut does not hide the fault.
+
+Attempt 2: truncation-error tolerance trtol = 1 in place of 7. Stopped after
+57.7 CPU minutes, 40% past the whole cut copy's time, before it reached the
+word: a whole run would pass path's 60-minute limit.
+
+Attempt 3: largest step 0.5 ns in place of 20 ns. Stopped at the same time as
+attempt 2, for the same reason.
+
+Attempt 4: trapezoidal integration in place of gear. The word came out
+M = 99 and the run was faster (35.4 minutes, 27,978 time points), but every
+one of the eleven words was 1 LSB off where gear reads 0 or 1, and entry 13
+had seen the same method lose logic state at clock edges, so it was not
+taken.
+
+Attempt 5: the guards of attempt 1 every 2 ns in place of 0.5 ns (45.0
+minutes, 42,957 time points). The word came out M = 100, but -130 mV read
+M = -24 in place of -54 (30 LSB): sparser guards moved the fault to another
+frame.
+
+Only guards as dense as attempt 1's fixed the fault without moving it, at
+1.4 times the CPU time of a run that already misses its goal
+(path_cpu_time) and past its 60-minute limit.
+
+path_error and path_monotonic stay in `signoff/pending` at ff_cold with the
+figures above, after these recorded attempts.
+
+## 34. Gain-stage bench too slow for CI
+
+Each gainstage run took 7.4 to 8.4 minutes on the present machine (`signoff
+sim -j 3 signoff/dapra.toml gainstage ...`, extracted gain stage; 6.7 at
+ss_cold for the drawn cell's deck, `signoff sim signoff/gainstage.toml
+gainstage --corner ss_cold`). signoff/dapra.toml runs the bench at five
+corners and at 20 mismatch samples, and signoff/gainstage.toml at five corners
+and again at five under the layout fault, about 35 runs and 260 CPU minutes,
+which with the seven whole-converter runs took the CI run past 90 minutes.
+The transient ran with ngspice's default step limit, the 0.5 ns print step.
+
+Fix: the transient takes a 2 ns step limit, as the model's stage transient
+does (entry 32). The drawn cell's deck at ss_cold read ratio_error_pct
+0.097858 in place of 0.097892 and gain8 7.9847 in place of 7.98467, and under
+the layout fault at tt 0.534058 in place of 0.534091 (a copy of the tree with
+the fault's patch, `make gds`), so the fault is still caught by the same
+margin; a run took 3.6 to 4.0 minutes in place of 6.7 to 7.4.
