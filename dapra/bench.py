@@ -153,5 +153,6 @@ def main(argv: list[str]) -> int:
         return 2
     return post(argv[1], lambda directory, vdd: figures(directory, argv[1], vdd))
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -173,5 +173,6 @@ def main(argv: list[str]) -> int:
         return 2
     return bench.post("edges", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
