@@ -60,13 +60,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side on cores of their own: seven for
-# signoff/dapra.toml, whose seven whole-converter runs start first and each
-# take a core (43 minutes at ff_cold on this machine, in a signoff sim run of
-# dacb4a6's tree), and one for the drawn cell's ten runs (about 4 minutes
-# each, doc/failures.md entry 34). With six cores the seventh whole-converter
-# run waited for the first and the CI run of dacb4a6 took over 109 minutes;
-# with both configurations on all eight, thirteen runs shared them and a path
-# run took 50 minutes of its 60.
+# signoff/dapra.toml, whose three whole-converter runs (path at tt, 36 CPU
+# minutes, and the two monitor groups) start first and each take a core, and
+# one for the drawn cell's DRC, LVS and ten runs of about 1.5 minutes each
+# (doc/failures.md, entry 36).
 SIGNOFF_CORES_dapra     := 7
 SIGNOFF_CORES_gainstage := 1
 

@@ -161,6 +161,8 @@ def mim_instances(lines) -> list[tuple[str, str, float, float]]:
             continue
         sizes = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", match.group(3)))
         sizes = {key.lower(): float(value) for key, value in sizes.items()}
+        if "w" not in sizes or "l" not in sizes:
+            raise measure.MeasurementError(f"MIM capacitor {line.split()[0]} has no W and L")
         found.append((match.group(1).lower(), match.group(2).lower(), sizes["w"], sizes["l"]))
     return found
 
@@ -202,6 +204,44 @@ def matching_coefficient() -> float:
 
 
 @dataclass
+class CdacArray:
+    units_p: np.ndarray           # capacitors 6..0 and the dummy, F
+    units_n: np.ndarray
+    unit_area: float              # um2 of one unit
+    parasitic: float              # top plate, per side, F
+
+
+def unit_sum(values, instances, wires, top, bottom) -> float:
+    """MIM capacitors and wiring between two nets."""
+    total = sum(values[(w, l)] for a, b, w, l in instances if {a, b} == {top, bottom})
+    return total + sum(c for a, b, c in wires if {a, b} == {top, bottom})
+
+
+def cdac_array(lines, values) -> CdacArray:
+    """The CDAC's capacitors from its subcircuit lines and the kit's value of each MIM size."""
+    instances, wires = mim_instances(lines), plain_capacitors(lines)
+    cdac = {}
+    for side, top in (("p", "topp"), ("n", "topn")):
+        plates = [f"pl{side}{k}" for k in (6, 5, 4, 3, 2, 1, 0)] + [f"pl{side}d"]
+        cdac[side] = np.array([unit_sum(values, instances, wires, top, plate) for plate in plates])
+        cdac[f"parasitic_{side}"] = sum(c for a, b, c in wires if top in (a, b) and "vss" in (a, b))
+    if np.any(cdac["p"] <= 0) or np.any(cdac["n"] <= 0):
+        raise measure.MeasurementError("a capacitor of the CDAC is missing from the netlist")
+    unit = [(w, l) for a, b, w, l in instances if "topp" in (a, b)][0]
+    return CdacArray(units_p=cdac["p"], units_n=cdac["n"], unit_area=unit[0] * unit[1],
+                     parasitic=0.5 * (cdac["parasitic_p"] + cdac["parasitic_n"]))
+
+
+def cdac_capacitors(corner: Corner) -> CdacArray:
+    """The CDAC alone, with its MIM values from an AC run at the corner."""
+    lines = subckt_lines(corner.netlist, "cdac")
+    instances = mim_instances(lines)
+    if not instances:
+        raise measure.MeasurementError("the netlist's cdac holds no MIM capacitor")
+    return cdac_array(lines, mim_capacitance(corner, [(w, l) for *_, w, l in instances]))
+
+
+@dataclass
 class Capacitors:
     gain_units_p: np.ndarray      # U0..U3, F
     gain_units_n: np.ndarray
@@ -221,10 +261,6 @@ def capacitors(corner: Corner) -> Capacitors:
     stage_mim, dac_mim = mim_instances(stage), mim_instances(dac)
     values = mim_capacitance(corner, [(w, l) for *_, w, l in stage_mim + dac_mim])
 
-    def unit_sum(instances, wires, top, bottom):
-        total = sum(values[(w, l)] for a, b, w, l in instances if {a, b} == {top, bottom})
-        return total + sum(c for a, b, c in wires if {a, b} == {top, bottom})
-
     stage_wires = plain_capacitors(stage)
     gain = {}
     for side in "pn":
@@ -235,7 +271,7 @@ def capacitors(corner: Corner) -> Capacitors:
             nets = {b if a == summing else a for a, b, *_ in stage_mim if summing in (a, b) and pattern.match(b if a == summing else a)}
             if len(nets) != 1:
                 raise measure.MeasurementError(f"gain_stage: bottom plate {pattern.pattern} of {summing} not found once")
-            units.append(unit_sum(stage_mim, stage_wires, summing, nets.pop()))
+            units.append(unit_sum(values, stage_mim, stage_wires, summing, nets.pop()))
         gain[side] = np.array(units)
         # Wiring from the summing node to its own output adds to every feedback
         # set. A capacitor between the two summing nodes counts twice to a
@@ -247,25 +283,19 @@ def capacitors(corner: Corner) -> Capacitors:
                                         if summing in (a, b) and not ({a, b} <= plates) and output not in (a, b))
     cmfb = sum(values[(w, l)] for a, b, w, l in stage_mim if {a, b} == {"outp", "cmc"})
 
-    dac_wires = plain_capacitors(dac)
-    cdac = {}
-    for side, top in (("p", "topp"), ("n", "topn")):
-        plates = [f"pl{side}{k}" for k in (6, 5, 4, 3, 2, 1, 0)] + [f"pl{side}d"]
-        cdac[side] = np.array([unit_sum(dac_mim, dac_wires, top, plate) for plate in plates])
-        cdac[f"parasitic_{side}"] = sum(c for a, b, c in dac_wires if top in (a, b) and "vss" in (a, b))
-    if np.any(cdac["p"] <= 0) or np.any(cdac["n"] <= 0) or np.any(gain["p"] <= 0):
+    cdac = cdac_array(dac, values)
+    if np.any(gain["p"] <= 0):
         raise measure.MeasurementError("a capacitor of the array is missing from the netlist")
 
     unit_stage = [(w, l) for a, b, w, l in stage_mim if a.startswith("sum") or b.startswith("sum")][0]
-    unit_dac = [(w, l) for a, b, w, l in dac_mim if "topp" in (a, b)][0]
     return Capacitors(
         gain_units_p=gain["p"], gain_units_n=gain["n"],
         gain_unit_area=unit_stage[0] * unit_stage[1],
         summing_parasitic=0.5 * (gain["parasitic_p"] + gain["parasitic_n"]),
         feedback_parasitic=0.5 * (gain["feedback_p"] + gain["feedback_n"]),
-        cdac_units_p=cdac["p"], cdac_units_n=cdac["n"],
-        cdac_unit_area=unit_dac[0] * unit_dac[1],
-        cdac_parasitic=0.5 * (cdac["parasitic_p"] + cdac["parasitic_n"]),
+        cdac_units_p=cdac.units_p, cdac_units_n=cdac.units_n,
+        cdac_unit_area=cdac.unit_area,
+        cdac_parasitic=cdac.parasitic,
         cmfb_p=cmfb,
     )
 

@@ -9,6 +9,11 @@ export VERILOG_FILES      = $(DAPRA_ROOT)/rtl/dapra_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(DAPRA_ROOT)/flow/constraint.sdc
 
+# ---- analog drivers ----------------------------------------------------------
+# Marked dont_touch in the synthesis database, ahead of every step that
+# removes, sizes or adds buffers.
+export POST_SYNTH_TCL     = $(DAPRA_ROOT)/flow/dont_touch.tcl
+
 # ---- timing corners ----------------------------------------------------------
 LIBERTY                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast

@@ -42,13 +42,19 @@ module dapra_ctrl (
   logic       hold;
   logic       valid;
   logic [1:0] exponent;
+  logic       track;
+  logic       amp;
+  logic       ibsel;
+  logic [3:1] fb;
+  logic [6:0] bp;
+  logic [6:0] bn;
 
-  assign last    = count == (IBSEL ? LAST_FAST : LAST_SLOW);
+  assign last    = count == (ibsel ? LAST_FAST : LAST_SLOW);
   assign amp_end = count == AMP_END;
   assign sar     = count[6:3] == 4'b0010;
   assign step    = count[2:0];
   assign sar_end = sar && step == 3'd7;
-  assign hold    = !TRACK && !AMP;
+  assign hold    = !track && !amp;
 
   // ---- speed synchroniser and count -----------------------------------------
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -76,13 +82,13 @@ module dapra_ctrl (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       count <= LAST_FAST;
-      IBSEL <= 1'b1;
+      ibsel <= 1'b1;
     end else if (last) begin
       count <= speed ? START_FAST : START_SLOW;
-      IBSEL <= speed;
+      ibsel <= speed;
     end else if (settle && !speed) begin
       count <= START_SLOW + 7'd2;
-      IBSEL <= 1'b0;
+      ibsel <= 1'b0;
     end else begin
       count <= count + 7'd1;
     end
@@ -92,15 +98,13 @@ module dapra_ctrl (
   // Cycle 0 is the only cycle with TRACK and AMP both low.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      TRACK <= 1'b1;
-      AMP   <= 1'b0;
+      track <= 1'b1;
+      amp   <= 1'b0;
     end else begin
-      TRACK <= !last && (TRACK || (AMP && amp_end));
-      AMP   <= hold || (AMP && !amp_end);
+      track <= !last && (track || (amp && amp_end));
+      amp   <= hold || (amp && !amp_end);
     end
   end
-
-  assign SAMP = AMP;
 
   // ---- exponent latch -------------------------------------------------------
   // The highest threshold set wins, so a bubble in the flash still gives a
@@ -114,23 +118,23 @@ module dapra_ctrl (
                   (FLASH[0] || FLASH[3]) ? 2'd1 : 2'd0;
   end
 
-  assign FB[1] = exponent != 2'd0;
-  assign FB[2] = exponent[1];
-  assign FB[3] = &exponent;
+  assign fb[1] = exponent != 2'd0;
+  assign fb[2] = exponent[1];
+  assign fb[3] = &exponent;
 
   // ---- SAR register ---------------------------------------------------------
   // Decision k (0 is the sign) switches capacitor 6 - k towards the residue:
   // BP when the comparator found the top plates below zero, BN otherwise.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      BP <= 7'd0;
-      BN <= 7'd0;
+      bp <= 7'd0;
+      bn <= 7'd0;
     end else if (sar_end) begin
-      BP <= 7'd0;
-      BN <= 7'd0;
+      bp <= 7'd0;
+      bn <= 7'd0;
     end else if (sar) begin
-      BP[3'd6 - step] <= !CMP;
-      BN[3'd6 - step] <=  CMP;
+      bp[3'd6 - step] <= !CMP;
+      bn[3'd6 - step] <=  CMP;
     end
   end
 
@@ -146,12 +150,43 @@ module dapra_ctrl (
     end else begin
       DRDY <= sar_end && valid;
       if (sar_end) begin
-        D     <= {exponent, BN[6], BP[5:0], !CMP};
+        D     <= {exponent, bn[6], bp[5:0], !CMP};
         valid <= 1'b1;
-      end else if (last && speed != IBSEL) begin
+      end else if (last && speed != ibsel) begin
         valid <= 1'b0;
       end
     end
+  end
+
+  // ---- analog drivers -------------------------------------------------------
+  // Every output to an analog net leaves through a kit buffer of its own, so no
+  // flip-flop drives an analog load or takes its kick. Synthesis keeps them and
+  // the flow marks them dont_touch. Loads are gate width at 1.6 fF/um plus
+  // 1 fF of wire, well inside the 130 fF that a buf_1 may drive.
+
+  // clkgen trackb inverter, 0.42/0.84 um, 3 fF
+  (* keep *) sky130_fd_sc_hd__buf_1 track_driver (.A(track), .X(TRACK));
+
+  // clkgen PH2 NOR, 0.84 um n and 3.36 um p, 8 fF
+  (* keep *) sky130_fd_sc_hd__buf_1 amp_driver   (.A(amp),   .X(AMP));
+
+  // clkgen sampb inverter, 0.84/1.68 um, 5 fF
+  (* keep *) sky130_fd_sc_hd__buf_1 samp_driver  (.A(amp),   .X(SAMP));
+
+  // bias speed inverter, 0.42/0.84 um, 3 fF
+  (* keep *) sky130_fd_sc_hd__buf_1 ibsel_driver (.A(ibsel), .X(IBSEL));
+
+  // gs_core feedback NAND and NOR, 11.3 um, 19 fF before the route to the
+  // gain stage, so a buf_2
+  for (genvar index = 1; index <= 3; index++) begin : fb_drivers
+    (* keep *) sky130_fd_sc_hd__buf_2 driver (.A(fb[index]), .X(FB[index]));
+  end
+
+  // CDAC local driver, 0.42/0.84 um (3 fF) for bits 0 to 4, 0.84/1.68 um
+  // (5 fF) for bits 5 and 6
+  for (genvar index = 0; index < 7; index++) begin : cdac_drivers
+    (* keep *) sky130_fd_sc_hd__buf_1 bp_driver (.A(bp[index]), .X(BP[index]));
+    (* keep *) sky130_fd_sc_hd__buf_1 bn_driver (.A(bn[index]), .X(BN[index]));
   end
 
 endmodule

@@ -10,6 +10,7 @@ of the kit's own SPICE, so that signoff can supply their subcircuits.
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -98,6 +99,7 @@ def main() -> None:
         return names.setdefault(bit, f"n{bit}")
 
     lines = []
+    numbered = 0
     transistors = 0
     counts: dict[str, int] = {}
     for instance, cell in sorted(module["cells"].items()):
@@ -114,7 +116,13 @@ def main() -> None:
                 nodes.append(node(connections[pin][0]))
             else:
                 sys.exit(f"netlist.py: pin {pin} of {instance} ({kind}) is not connected")
-        label = f"X{len(lines)}"
+        # Cells named in the RTL (the analog drivers) keep their names, the
+        # cells of synthesis are numbered.
+        if instance.startswith("$"):
+            label = f"X{numbered}"
+            numbered += 1
+        else:
+            label = "X" + re.sub(r"\W+", "_", instance).strip("_")
         lines.append(f"{label} {' '.join(nodes)} {kind}")
         transistors += devices
         counts[kind] = counts.get(kind, 0) + 1

@@ -13,6 +13,9 @@ foreach cell $dont_use {
 }
 
 # ---- elaborate ---------------------------------------------------------------
+# The kit cells are read first as black boxes, for the analog drivers that the
+# RTL instantiates.
+read_liberty -lib $liberty
 read_slang rtl/dapra_ctrl.sv
 hierarchy -check -top dapra_ctrl
 synth -top dapra_ctrl -flatten
@@ -22,10 +25,9 @@ dfflibmap -liberty $liberty {*}$dont_use_args
 abc -liberty $liberty {*}$dont_use_args
 opt_clean -purge
 
-# Two output ports on one net (AMP and SAMP) get a buffer each, so every
-# port of the netlist is its own node.
+# One port a bit, for the SPICE netlist and the netlist benches. AMP and SAMP
+# have a driver each in the RTL, so no two ports share a node.
 splitnets -ports
-insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
 # ---- write -------------------------------------------------------------------
