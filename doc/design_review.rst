@@ -315,3 +315,67 @@ lists the cases of that review. A bench named here is one of
      - model bench: the OTA noise in track from ``.noise`` shaped by the
        closed loop, with kT/C, the amplify-phase OTA noise and the SAR
        comparator's noise, in model_dr and model_dr_stretch.
+
+5. Review of the model, the logic and the drawn gain stage
+==========================================================
+
+The landed model, logic benches, flow and drawn gain stage were read again
+side by side, and a draft of the whole-converter plan with the logic
+co-simulated was read against them. The table below lists the cases of that
+review that the present design covers. The others (26 to 34, 37) are covered
+as their parts are built, and the rows that they guard stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The draft kept the kit cells that drive the analog nets as
+       transistors, and the SAR register's own flip-flops drove BP and BN.
+       The flip-flop behind BP2 took a state of the solver's making at
+       ss_cold and ff_cold (doc/failures.md, entries 30 and 33), so the
+       co-simulation would have kept the case it was meant to remove.
+     - serious
+     - Every output of dapra_ctrl that drives an analog net (TRACK, AMP,
+       SAMP, FB, BP, BN, IBSEL) leaves through a kit buffer instantiated in
+       the RTL with ``keep``, which ``flow/dont_touch.tcl`` marks
+       dont_touch in the flow. No flip-flop drives an analog net.
+     - The netlist's cell list (README, Section 2), the logic and reset
+       benches on the buffered RTL and netlist, the flow rows, and path at
+       tt with the buffered netlist (0 LSB, every word ideal, in the
+       ``.ci/run`` of 7b9b2b2). path_error and
+       path_monotonic on path_cosim at every corner once it is built
+       (``signoff/pending``).
+   * - 36
+     - With about 650 logic transistors kept and the decision guards added,
+       path_cosim would take 30 to 34 CPU minutes a corner, and the model
+       bench (13.7 minutes, rerun at five corners by the CDAC fault) was
+       far over its goal. d_cosim also makes ngspice cut trtol to 1.
+     - serious for the schedule
+     - The buffer partition of case 35, so that only the buffers and the
+       cells that receive FLASH and CMP stay as transistors in path_cosim.
+       The CDAC fault reruns the short mantissa bench in place of the model
+       (doc/failures.md, entry 35).
+     - Each bench's CPU minutes in the README (Section 5), from the ``.ci/run`` of
+       7b9b2b2.
+       path_cpu_time and model_cpu_time stand in ``signoff/pending`` while
+       path_cosim is not built and the model bench misses its goal.
+   * - 38
+     - A fresh clone of 9a2fc6e ran ``.ci/run`` on eight cores for 130
+       minutes (746 CPU minutes), past the 120 minutes within which a
+       submission lands. Seven whole-converter runs took 40 to 53 minutes
+       each, and the CDAC fault reran the model bench for 39 minutes at the
+       end.
+     - serious for the schedule
+     - model_dnl reads the mantissa bench (about 9 CPU seconds a corner),
+       path runs at tt alone while path_error and path_monotonic wait for
+       path_cosim, and each gainstage run was cut to about 1.5 minutes
+       (doc/failures.md, entries 35 and 36).
+     - The wall time of the ``.ci/run`` of 7b9b2b2 (38.9 minutes on
+       eight cores), recorded in the README (Section 5).

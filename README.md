@@ -63,58 +63,72 @@ The table below gives each leaf block and what sets its design.
 | flash_comp | `cells/flash_comp.spice` | Two-pair StrongARM that first samples its four inputs onto its own 0.4 pF capacitors through low-VT switches, then fires, so its kickback never reaches the input pins or the taps. |
 | cdac | `cells/cdac.spice` | Binary array with bottom-plate sampling. |
 | sar_comp | `cells/sar_comp.spice` | StrongARM with SR latch. |
-| dapra_ctrl | `rtl/dapra_ctrl.sv` | Frame sequencer, exponent latch and SAR register. |
+| dapra_ctrl | `rtl/dapra_ctrl.sv` | Frame sequencer, exponent latch and SAR register. Every output that drives an analog net leaves through a kit buffer of its own (table below). |
+
+No flip-flop of dapra_ctrl drives an analog net. Each such output leaves
+through a kit buffer that the RTL instantiates with `keep`, so that synthesis
+keeps it, and `flow/dont_touch.tcl` marks it dont_touch before the flow's
+buffer removal, sizing and port buffering. A buffer also keeps the analog
+load's kick off the flip-flop's internal nodes. The table below gives the
+drivers, sized for the gate loads that they see in the cells.
+
+| Nets | Load | Cell | Instances in `build/dapra_ctrl.spice` |
+|---|---|---|---|
+| TRACK | clkgen input inverter, 3 fF | sky130_fd_sc_hd__buf_1 | Xtrack_driver |
+| AMP | clkgen PH2 gate, 8 fF | sky130_fd_sc_hd__buf_1 | Xamp_driver |
+| SAMP | clkgen input inverter, 5 fF | sky130_fd_sc_hd__buf_1 | Xsamp_driver |
+| IBSEL | bias SPEED inverter, 3 fF | sky130_fd_sc_hd__buf_1 | Xibsel_driver |
+| FB1 to FB3 | gs_core feedback gates, 19 fF and the route to the gain stage | sky130_fd_sc_hd__buf_2 | Xfb_drivers_1_driver to Xfb_drivers_3_driver |
+| BP0 to BP6, BN0 to BN6 | CDAC local drivers, 3 fF (bits 0 to 4) and 5 fF (bits 5 and 6) | sky130_fd_sc_hd__buf_1 | Xcdac_drivers_K_bp_driver, Xcdac_drivers_K_bn_driver (K = 0 to 6) |
+
+The synthesised netlist holds 182 cells and 1,983 transistors, of which the
+21 drivers take 90.
 
 ## 3. Results
 
-The figures below were printed by `signoff run signoff/dapra.toml`, run by
-`.ci/run` in a fresh clone of commit 5e6eb9b (report in
-`build/signoff/dapra/`), and printed again, every figure the same, by the
-`.ci/run` of commit aaad02d, which ended in SIGNOFF OPEN with every failing
-item on the pending list, at tt and at the corners ss_cold, ss_hot, ff_cold and
-ff_hot. Mismatch figures are from 20 fixed-seed samples at tt. Every bench that
-instantiates gain_stage (path, monitor, gainstage, track and thresholds)
-simulated its extracted layout, and those figures are marked (ext). The ota
-and loop benches ran the schematics of ota_fc and gs_core, the loop bench with
-the extracted wiring capacitance as bench loads, and every other block is a
-schematic with junction areas and estimated wire loads (sch). The first table
-gives the rows of the specification.
+The figures below were printed by `signoff run signoff/dapra.toml` in the
+`.ci/run` of commit 7b9b2b2, in a fresh clone (report in
+`build/signoff/dapra/`), at tt and at the corners ss_cold, ss_hot, ff_cold and
+ff_hot. That run ended in SIGNOFF OPEN, with every failing item on
+`signoff/pending`. Mismatch figures are from 20 fixed-seed samples at tt.
+Every bench that instantiates gain_stage (path, monitor, gainstage, track,
+thresholds and the model's stage transient) simulated its extracted layout,
+and those figures are marked (ext). The ota and loop benches ran the
+schematics of ota_fc and gs_core, the loop bench with the extracted wiring
+capacitance as bench loads, and every other block is a schematic with
+junction areas and estimated wire loads (sch). The first table gives the rows
+of the specification, with their status as `signoff/pending` gives it.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| path_tt_error, path_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | 7 LSB (ss_cold) in that run; 1 LSB (ss_hot, ff_cold, ff_hot) after the fix below | met after the fix, see below |
-| path_tt_monotonic, path_monotonic (ext) | at least 0 LSB | 4.5 LSB | 1.5 LSB (ss_cold) | met |
+| path_tt_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | tt only | met |
+| path_tt_monotonic (ext) | at least 0 LSB | 4.5 LSB | tt only | met |
+| path_error, path_monotonic: the same with the logic co-simulated, every corner | at most 2 LSB, at least 0 LSB | | | not built (path_cosim) |
 | monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
-| power_500k (ext) | at most 0.85 mW | 0.331 mW | tt only | met |
-| power_100k (ext) | at most 0.36 mW | 0.101 mW | tt only | met |
+| power_500k (ext) | at most 0.85 mW | 0.332 mW | tt only | met |
+| power_100k (ext) | at most 0.36 mW | 0.102 mW | tt only | met |
 | gain_ratio_error (ext) | at most 0.5 % | 0.109 % | 0.129 % (ff_hot) | met |
 | gain_ratio_error_mismatch (ext) | at most 0.5 % | 0.137 % (worst of 20) | tt only | met |
 | ota_pm_gain1, both speeds (sch) | at least 55 deg | 64.5 deg | 60.9 deg (ss_cold) | met |
 | cmfb_pm, both speeds (sch) | at least 55 deg | 66.8 deg | 62.3 deg (ss_cold) | met |
 | bias_startup, both ramps (sch) | at most 10 us | 0 us | 0 us | met |
-| model_dnl (model) | at most 0.5 LSB | 0.047 LSB | 0.047 LSB (every corner) | met |
+| model_dnl (model, mantissa bench) | at most 0.5 LSB | 0.047 LSB | 0.047 LSB (every corner) | met |
 | model_sndr (model) | at least 45 dB | 47.7 dB | 47.7 dB (ff_hot) | met |
 | model_dr (model) | at least 62 dB | 65.1 dB | 64.5 dB (ff_hot) | met |
 | model_agreement (model and ext) | at most 0.1 pp | 0.046 pp | tt only | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | tt only | met |
-| flow_violations, flow_setup_slack, flow_hold_slack (OpenROAD) | 0, at least 0 ns | 0, 3.958 ns, 0.167 ns | slow and fast with 5 % derate | met |
+| flow_violations, flow_setup_slack, flow_hold_slack (OpenROAD) | 0, at least 0 ns | 0, 4.010 ns, 0.166 ns | slow and fast with 5 % derate | met |
 
-The model rows were printed by `signoff sim signoff/dapra.toml model` at each
-corner, the logic rows by `make logic` and `make reset`, and the flow rows by
-`signoff sim signoff/dapra.toml flow`, on the sources that added them, before
-their CI run. The stretch rows read 64.5 dB of dynamic range at ff_hot against
-65 (missed, listed in `signoff/pending`) and at least 47.7 dB of SNDR in monitor
-mode against 47. `doc/datasheet.md` gives every corner.
-
-In that run path read 67.5 mV at ss_cold as M = 48 in place of 55, while
-the other eleven inputs at ss_cold and every input at the other corners
-converted within 1 LSB. The cause was the solver's device bypass, which let a
-SAR flip-flop take the other state with its clock idle (doc/failures.md, entry
-30). With bypass off, a copy of the ss_cold deck run as signoff runs it read
-all twelve inputs at 0 LSB, and the `.ci/run` of 05ef4ba, which turns bypass
-off, read path_error 0 LSB at tt and ss_cold and 1 LSB at ss_hot, ff_cold and
-ff_hot, path_monotonic 3.5 LSB at worst (ff_cold) and monitor_tt_error 1 and
-0 LSB in its two groups (extracted gain stage).
+The stretch rows read 64.5 dB of dynamic range at ff_hot against 65 (missed,
+listed in `signoff/pending`) and at least 47.7 dB of SNDR in monitor mode
+against 47. The mantissa bench and the model bench read the same DNL at every
+corner. path_error and path_monotonic read the bench path_cosim, in which the
+logic runs as its synthesised netlist in Icarus, and stand in
+`signoff/pending` until it is built. Before they moved to it, the transistor
+path read 8 LSB at ff_cold, a word that a solver step had set
+(doc/failures.md, entry 33). The twelve words of path at tt were all ideal,
+in the CI run and in a `signoff sim` run of the same netlist. `doc/datasheet.md`
+gives every corner.
 
 The project's own rows are in the next table.
 
@@ -135,19 +149,18 @@ The project's own rows are in the next table.
 | sar_comp_offset_sigma (sch) | at most 0.8 mV | 0.58 mV | tt only | met |
 | sar_comp_offset (sch) | at most 1 mV | 0.002 mV | 0.002 mV | met |
 
-FCLK now rises one driver delay before PH1E falls, which took
-flash_threshold_error from 2.44 mV at ff_cold in the CI run of 57f1089 to
-0.31 mV in the run above (thresholds bench, extracted gain stage;
-doc/failures.md, entry 28). track_lag stays open after three recorded attempts (entry 29). The
-rows marked open or missed stand in `signoff/pending` with their figures, and
-so do the misses of the crossings runs (`doc/crossings.rst`). The planted
-start-up fault of the bias block was caught (faults PASS). The same CI run
-ran `signoff run signoff/gainstage.toml` side by side, which ended in SIGNOFF
-PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match,
-the ratio error 0.098 to 0.129 % extracted at the five corners, and the
-planted layout fault caught. The drawn cell is 329 by 283.5 um, and its
-extracted wiring adds 6.75 pF in all, with 78 fF (SUMP) and 130 fF (SUMN) on
-the summing nodes.
+track_lag stays open after three recorded attempts (doc/failures.md, entry
+29). The rows marked open stand in `signoff/pending` with their figures, and
+so do the misses of the crossings runs (`doc/crossings.rst`) and the CPU
+goals of Section 5. The three planted faults of signoff/dapra.toml were
+caught: the bias start-up fault by bias_startup, the SAR bit-order fault by
+logic_bench and the CDAC fault by model_dnl through the mantissa bench. The
+same CI run ran `signoff run signoff/gainstage.toml` side by side, which ended
+in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an
+LVS match, the ratio error 0.098 to 0.129 % extracted at the five corners,
+and the planted layout fault caught. The drawn cell is 329 by 283.5 um, and
+its extracted wiring adds 6.75 pF in all, with 78 fF (SUMP) and 130 fF (SUMN)
+on the summing nodes.
 
 ## 4. Sign-off
 
@@ -184,29 +197,38 @@ inputs and SPEED changes (outside CI), and `make curves` draws the datasheet's
 curves (`dapra/curves.py`) from the last sign-off run. CI runs `.ci/run`,
 which installs what it uses and calls `make test`.
 
-The whole-converter runs are long. The table below gives the wall time of each
-run in the CI run of 5e6eb9b, one ngspice thread each, with device bypass on.
-Both configurations ran side by side on all eight cores each, so thirteen
-runs shared the eight cores while path and monitor ran. Bypass is now off
-(entry 30), which makes each run longer. In the `.ci/run` of 05ef4ba, which
-took 59 minutes in all with the two configurations on six and two cores,
-path took 22 to 27 minutes of wall time a corner (24 at tt, 26 at ss_cold, 27
-at ff_cold), so at most as many CPU minutes, against the goal of 15; each
-monitor group took 20 minutes, within the goal of 25; and each extracted
-gainstage run took 4.4 to 5.7 minutes. The present machine is about 1.6
-times slower: in `signoff sim` runs of dacb4a6's tree, one core a run, path
-took 38.5 minutes at tt and 43.0 at ff_cold, each monitor group 33.8 minutes,
-the model bench 13.7 minutes at tt, and the extracted gainstage run 6.7 minutes
-at ss_cold, 3.6 to 4.0 since its 2 ns step limit (entry 34). The CPU goals that these miss stand in `signoff/pending`. `make
-signoff` now runs signoff/dapra.toml on seven cores, so that its seven
-whole-converter runs each start on a core of their own, and
-signoff/gainstage.toml on one.
+The whole-converter runs are long. The table below gives the minutes of each
+bench in the `.ci/run` of 7b9b2b2 in a fresh clone, as `python3 -m
+dapra.runtimes build/signoff/dapra build/signoff/gainstage` read them from the
+run folders (first file written to last). signoff/dapra.toml ran on seven
+cores with one run a core, so its minutes are CPU minutes. signoff/gainstage.toml
+ran on the eighth, where signoff keeps two runs going at a time, so its
+minutes include time spent waiting for a core. The goals are those that a
+bench must meet so that the CI stays within its time, and each one missed
+stands in `signoff/pending`.
 
-| Run (wall time in the CI run of 5e6eb9b) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| path, 28.3 us | 43.4 min | 45.1 min | 39.8 min | 48.7 min | 41.4 min |
-| monitor, 28.3 us a group | 38.6 and 39.3 min | | | | |
-| gainstage, extracted | 15.1 min | 14.5 min | | | |
+| Bench | Runs | Minutes in all | Least and most a run | Goal a run |
+|---|---|---|---|---|
+| path (tt, transistor logic) | 1 | 33.9 | 33.9 | 15 (path_cosim, not built) |
+| monitor | 2 | 57.4 | 28.7 and 28.7 | 25 |
+| model | 5 | 44.6 | 7.5 to 11.4 | 6 |
+| gainstage (dapra.toml, corners and 20 samples) | 25 | 36.4 | 1.33 to 1.72 | 2.5 |
+| gainstage (gainstage.toml) | 5 | 12.8 | 1.44 to 3.06 | 2.5 |
+| thresholds | 10 | 31.8 | 2.25 to 4.42 | |
+| clkgen | 5 | 15.0 | 2.55 to 3.76 | |
+| track | 10 | 11.2 | 0.57 to 1.72 | |
+| loop | 10 | 4.6 | 0.31 to 0.65 | |
+| flashcomp | 20 | 3.1 | 0.14 to 0.18 | |
+| logic, flow, sarcomp, startup, mantissa, ota, reset | 48 | 5.6 | at most 1.55 | 3 for mantissa and startup, which faults rerun |
+
+The whole `.ci/run` took 38.9 minutes of wall time on eight cores. Of that,
+signoff/dapra.toml took 36.9 minutes for its rows and 1.8 for its three
+planted faults, and signoff/gainstage.toml, beside it, 4.2 minutes for DRC,
+7.1 for its rows and 7.9 for the layout fault. The benches above add up to
+about 256 minutes, and with DRC, LVS and the fault reruns the whole run is
+about 270 CPU minutes, so a machine with two cores would need more than two
+hours. `make` alone takes about 35 minutes, nearly all of it the path run at
+tt on one core.
 
 ## 6. Layout of the repository
 
@@ -219,7 +241,7 @@ The table below lists the folders.
 | `rtl/` | dapra_ctrl in SystemVerilog, its synthesis script, the netlister and the Icarus benches (`rtl/tb/`) |
 | `flow/` | The OpenROAD flow script of dapra_ctrl, its configuration and constraints |
 | `benches/` | ngspice decks, one a bench |
-| `dapra/` | Measurement code (output decoding, path error, monotonicity, power, SNDR, DNL, dynamic range), the behavioural model, its block runs and the datasheet curves |
+| `dapra/` | Measurement code (output decoding, path error, monotonicity, power, SNDR, DNL, dynamic range), the behavioural model, its block runs, the mantissa bench, the datasheet curves and the run-time table of a sign-off run |
 | `design/` | Sizing sweeps and their tables, and the crossings configuration |
 | `signoff/` | Sign-off configurations (`dapra.toml`, and `gainstage.toml` for the drawn cell), the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs and planted faults |

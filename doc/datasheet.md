@@ -88,7 +88,9 @@ at the same corner. The transistor figures marked (a) were printed by
 `signoff sim signoff/dapra.toml path --corner C` and `... monitor --corner tt`
 on the tree of commit dacb4a6, whose logic has the SPEED synchroniser; those
 marked (b) by `signoff run signoff/dapra.toml` in the `.ci/run` of commit
-05ef4ba, before it; unmarked transistor figures come from that CI run too.
+05ef4ba, before it; those marked (c) by `signoff run signoff/dapra.toml` in
+the `.ci/run` of commit 7b9b2b2, whose logic drives every analog net through
+a kit buffer; unmarked transistor figures come from the run of 05ef4ba.
 The model figures were
 printed by `signoff sim signoff/dapra.toml model --corner CORNER` at each
 corner on the sources of the commit that added the model, before its CI run.
@@ -100,17 +102,17 @@ The table below gives the rows of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 (a) | 0 (b) | 1 (b) | 8 (a, missed) | 1 (b) | ext |
-| Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (a) | | | -3.5 (a, missed) | | ext |
-| Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 (a) | | | | | ext |
-| Power at 500 kS/s | at most 0.85 mW | 0.332 mW (a) | | | 0.360 mW (a) | | ext |
-| Power at 100 kS/s | at most 0.36 mW | 0.102 mW (a) | | | | | ext |
+| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 (c) | not built | not built | not built | not built | ext |
+| Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (c) | not built | not built | not built | not built | ext |
+| Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 (c) | | | | | ext |
+| Power at 500 kS/s | at most 0.85 mW | 0.332 mW (c) | | | 0.360 mW (a) | | ext |
+| Power at 100 kS/s | at most 0.36 mW | 0.102 mW (c) | | | | | ext |
 | Ratio error between adjacent gains | at most 0.5 % | | | | | 0.129 % (worst) | ext |
 | Ratio error, 20 fixed-seed mismatch samples | at most 0.5 % | 0.137 % | | | | | ext |
 | OTA phase margin at gain 1, both speeds | at least 55 deg | 64.5 | 60.9 (worst) | | | | sch |
 | CMFB phase margin, both speeds | at least 55 deg | 66.8 | 62.3 (worst) | | | | sch |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us | sch |
-| Mantissa DNL, worst range and worst of 10 draws | at most 0.5 LSB | 0.047 | 0.047 | 0.047 | 0.047 | 0.047 | model |
+| Mantissa DNL, worst range and worst of 10 draws (mantissa bench) | at most 0.5 LSB | 0.047 (c) | 0.047 (c) | 0.047 (c) | 0.047 (c) | 0.047 (c) | model |
 | SNDR at -1 dBFS, 248.9 kHz, worst of 10 draws | at least 45 dB | 47.7 | 47.8 | 47.7 | 47.7 | 47.7 | model |
 | Dynamic range, worst of 3 draws | at least 62 dB | 65.1 | 65.5 | 65.0 | 65.2 | 64.5 | model |
 | Dynamic range, stretch | 65 dB | 65.1 | 65.5 | 65.0 | 65.2 | 64.5 (missed) | model |
@@ -118,11 +120,16 @@ The table below gives the rows of the specification.
 | Gain-step agreement, model against transistors | at most 0.1 pp | 0.046 pp | | | | | model and ext |
 
 Empty cells are corners that the row does not name, or figures that the run
-printed only as the worst corner. The word missed at ff_cold is +245 mV read
-as M = 108 for 100: a step of the solver flipped the flip-flop of BP2 while
-the SAR comparator regenerated, with no input of the flip-flop moving
-(doc/failures.md, entry 33); both path rows stand in `signoff/pending`. The DNL is limited by the ramp's step of
-1/64 LSB at gain 8, so it reads the same at every corner.
+printed only as the worst corner. At the corners other than tt the two path
+rows read the bench path_cosim, in which the logic runs as its synthesised
+netlist in Icarus. It is not built yet, and both rows stand in
+`signoff/pending`. Before the rows moved, the transistor path read +245 mV at
+ff_cold as M = 108 for 100 in a `signoff sim` run of dacb4a6's tree: a step
+of the solver flipped the flip-flop of BP2 while the SAR comparator
+regenerated, with no input of the flip-flop moving (doc/failures.md, entry
+33). The DNL is limited by the ramp's step of 1/64 LSB at gain 8, so it reads
+the same at every corner, and the mantissa bench, which runs the model's SAR
+alone on the corner's CDAC and comparator, reads what the model reads.
 
 The project's own rows, on which the budgets rest, are in `README.md`,
 Section 3. The figures below are those of the model's block runs at each corner.
@@ -176,17 +183,20 @@ thresholds with its own track lag (doc/failures.md, entry 32).
 ## 8. Logic
 
 dapra_ctrl is synthesised by Yosys to sky130_fd_sc_hd cells, and every
-whole-converter run simulates those cells as the kit's transistors. The table
-below gives its own checks, each run by the command that it names on the
-sources of this release.
+whole-converter run simulates those cells as the kit's transistors. Every
+output that drives an analog net (TRACK, AMP, SAMP, FB, BP, BN and IBSEL)
+leaves through a kit buffer of its own, instantiated in the RTL and kept
+dont_touch through the flow, so no flip-flop drives an analog load. The
+table below gives its own checks, each run by the command that it names on
+the sources of commit 7b9b2b2, and again by signoff in its `.ci/run`.
 
 | Check | Figure | Command |
 |---|---|---|
 | Self-checking bench, RTL and gate netlist against a reference model, resets at cycles 5 and 15, SPEED changes at every cycle of a frame, all 64 flash patterns, random comparator decisions | 0 failures in 947,008 checks | `make logic` |
 | Reset test, unknown outputs after reset | 0 of 25,600 output bits | `make reset` |
 | Stock OpenROAD flow on sky130hd, routing DRC, open nets and antenna | 0 violations | `make flow` |
-| Worst setup slack, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 3.958 ns (RST_N recovery, slow) | `make flow` |
-| Worst hold slack, same corners | 0.167 ns (SPEED synchroniser, fast) | `make flow` |
+| Worst setup slack, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 4.010 ns (RST_N recovery, slow) | `make flow` |
+| Worst hold slack, same corners | 0.166 ns (SPEED synchroniser, fast) | `make flow` |
 
 FLASH and CMP are constrained with the delays that a shortened copy of the
 whole-converter deck showed from the clock pin (extracted gain stage): FLASH
@@ -243,8 +253,10 @@ extracted at every corner. The picture is drawn by `make layout_png`.
 ## 12. Open items
 
 The items below are not met and stand in `signoff/pending` with their
-figures: track_lag at ss_cold (5.56 ns) and ss_hot (5.37 ns) against 5 ns after
-three recorded attempts, the two crossings cases (OTA gain at ff, 125 C and
-1.71 V, and track lag at ff, 125 C, 1.89 V with capacitors high), the stretch
-dynamic range at ff_hot, and the CPU time of the path, gainstage and model
-runs against their goals.
+figures: path_error and path_monotonic at every corner, whose bench
+path_cosim is not built yet, track_lag at ss_cold (5.56 ns) and ss_hot
+(5.37 ns) against 5 ns after three recorded attempts, the two crossings cases
+(OTA gain at ff, 125 C and 1.71 V, and track lag at ff, 125 C, 1.89 V with
+capacitors high), the stretch dynamic range at ff_hot, the CPU time of the
+path, monitor and model runs against their goals, and the CI's wall time
+against its aim of 30 minutes.

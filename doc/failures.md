@@ -504,6 +504,13 @@ Only guards as dense as attempt 1's fixed the fault without moving it, at
 path_error and path_monotonic stay in `signoff/pending` at ff_cold with the
 figures above, after these recorded attempts.
 
+Since 7b9b2b2 no flip-flop of dapra_ctrl drives an analog net: BP2 leaves
+through a sky130_fd_sc_hd__buf_1 of its own (Xcdac_drivers_2_bp_driver), and
+X111 names the flip-flop of the netlist before that change. The two rows now
+read path_cosim, which is not built yet, and path runs at tt alone (entry
+35). Whether the buffer alone keeps the solver from setting the flip-flop at
+ff_cold was not run.
+
 ## 34. Gain-stage bench too slow for CI
 
 Each gainstage run took 7.4 to 8.4 minutes on the present machine (`signoff
@@ -521,3 +528,55 @@ does (entry 32). The drawn cell's deck at ss_cold read ratio_error_pct
 the layout fault at tt 0.534058 in place of 0.534091 (a copy of the tree with
 the fault's patch, `make gds`), so the fault is still caught by the same
 margin; a run took 3.6 to 4.0 minutes in place of 6.7 to 7.4.
+
+## 35. CI run past the limit at which a submission lands
+
+A fresh clone of 9a2fc6e took 130 minutes of wall time (746 CPU minutes) in
+`.ci/run` on eight cores. The seven whole-converter runs took 40 to 53
+minutes each, and then the CDAC fault reran the model bench, which model_dnl
+read, at five corners two at a time, 39 minutes at the end of the run.
+
+Fix: model_dnl reads a command bench of its own, mantissa
+(`dapra/mantissa_bench.py`), which runs the model's SAR alone on the corner's
+CDAC, with the capacitors read from the netlist, the kit's matching
+coefficient in the same fixed-seed draws as the model, and sar_comp's
+systematic offset and noise from its own block runs. A random offset of the
+comparator moves every code alike, so none is drawn. Under the CDAC fault it
+reads 1 LSB at tt (`signoff sim signoff/dapra.toml mantissa --corner tt` on a
+copy of the tree with the fault's patch). path_error and path_monotonic now
+read path_cosim, which is not built yet, so path runs at tt alone, and the
+gainstage runs were cut as entry 36 gives.
+
+The `.ci/run` of 7b9b2b2 in a fresh clone then took 38.9 minutes of wall time
+on eight cores. The mantissa and model benches both read 0.046875 LSB at every
+corner (model), a mantissa run took 5 CPU seconds, and the three planted
+faults of signoff/dapra.toml took 105 s in all, the CDAC fault caught through
+the mantissa bench. The longest runs were path at tt (33.9 minutes) and the
+two monitor groups (28.7 minutes each).
+
+## 36. Gain-stage bench still near four minutes a run
+
+After entry 34 a gainstage run took 3.6 to 4.0 CPU minutes. At tt it took
+16,300 time points and 60,000 Newton iterations on 3,946 equations, of which
+the extracted wiring adds only 62 nodes. Outside breakpoints every step sat
+at the 2 ns limit. The free-running clock's edges each cut the step to 0.1 ns
+and took a third of the points, although CLK reaches only SCLK, which the
+bench leaves open. The 4 us lead-in and the unread first frame took another
+quarter. KLU was slower (258.6 s against 194.8 s at tt) and was not taken.
+
+Fix: the control section of `benches/gainstage.inc` drives the clock only for
+the cycle before and after each fall of TRACK and the cycle before each fall
+of AMP, and holds it high otherwise, its level at those edges. The first
+frame starts at 1.5 us with a 200 ns window, the sources keep only their real
+corners, and the run ends 50 ns after the last fall of AMP. A run takes
+10,600 points and 34,400 iterations, 86 CPU seconds in place of 149 at tt
+(ngspice on copies of signoff's run folders, old and new side by side). The
+ratio error moved by at most 0.0001 pp at tt, at ss_cold and under the layout
+fault (0.534058 to 0.534025 %), and gain1 by up to 0.0044 % in one mismatch
+sample, inside the 2 ns step's own error of 0.007 % against a 0.5 ns step.
+A clock held high throughout had moved gain8 by 0.011 %, and two clock cycles
+a frame moved gain2 by 0.0023 %, so neither was taken. The model's stage
+transient keeps the free-running clock. In the `.ci/run` of 7b9b2b2 the 25
+runs of signoff/dapra.toml took 1.33 to 1.72 minutes each, one run a core, and
+read the ratio error 0.098 to 0.129 % at the corners and at most 0.137 % under
+mismatch, as before.
