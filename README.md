@@ -126,8 +126,10 @@ corner. path_error and path_monotonic read the bench path_cosim, in which the
 logic runs as its synthesised netlist in Icarus, and stand in
 `signoff/pending` until it is built. Before they moved to it, the transistor
 path read 8 LSB at ff_cold, a word that a solver step had set
-(doc/failures.md, entry 33). The twelve words of path at tt were all ideal,
-in the CI run and in a `signoff sim` run of the same netlist. `doc/datasheet.md`
+(doc/failures.md, entry 33). The twelve words of path at tt were all ideal
+in the CI run, and a copy of its deck run with four threads of device
+evaluation in place of one, a second solver setting, gave the same twelve
+words (20.2 minutes of wall time, 80 CPU minutes). `doc/datasheet.md`
 gives every corner.
 
 The project's own rows are in the next table.
