@@ -232,6 +232,13 @@ about 270 CPU minutes, so a machine with two cores would need more than two
 hours. `make` alone takes about 35 minutes, nearly all of it the path run at
 tt on one core.
 
+A second `.ci/run`, of commit ade81db on the same machine, printed every
+figure of both configurations the same and took 49.9 minutes. Each of its
+runs was slower than in the table above, by about 20 % for path (40.6
+minutes) and monitor (34.6 and 35.0) and up to 60 % for the model bench
+(10.5 to 18.0), and its gainstage runs of signoff/dapra.toml took 1.66 to
+2.38 minutes.
+
 ## 6. Layout of the repository
 
 The table below lists the folders.
