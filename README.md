@@ -129,7 +129,8 @@ path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The twelve words of path at tt were all ideal
 in the CI run, and a copy of its deck run with four threads of device
 evaluation in place of one, a second solver setting, gave the same twelve
-words (20.2 minutes of wall time, 80 CPU minutes). `doc/datasheet.md`
+words (20.2 minutes of wall time, 80 CPU minutes). The monitor words have not
+been run under a second solver setting. `doc/datasheet.md`
 gives every corner.
 
 The project's own rows are in the next table.
