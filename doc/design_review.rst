@@ -348,8 +348,8 @@ as their parts are built, and the rows that they guard stand in
        dont_touch in the flow. No flip-flop drives an analog net.
      - The netlist's cell list (README, Section 2), the logic and reset
        benches on the buffered RTL and netlist, the flow rows, and path at
-       tt with the buffered netlist (0 LSB, every word ideal, in the
-       ``.ci/run`` of 7b9b2b2). path_error and
+       tt with the buffered netlist (0 LSB, every word ideal, extracted
+       gain stage, in the ``.ci/run`` of 7b9b2b2). path_error and
        path_monotonic on path_cosim at every corner once it is built
        (``signoff/pending``).
    * - 36

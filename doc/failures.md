@@ -570,13 +570,13 @@ of AMP, and holds it high otherwise, its level at those edges. The first
 frame starts at 1.5 us with a 200 ns window, the sources keep only their real
 corners, and the run ends 50 ns after the last fall of AMP. A run takes
 10,600 points and 34,400 iterations, 86 CPU seconds in place of 149 at tt
-(ngspice on copies of signoff's run folders, old and new side by side). The
-ratio error moved by at most 0.0001 pp at tt, at ss_cold and under the layout
+(ngspice on copies of signoff's run folders, old and new side by side,
+extracted gain stage). The ratio error moved by at most 0.0001 pp at tt, at ss_cold and under the layout
 fault (0.534058 to 0.534025 %), and gain1 by up to 0.0044 % in one mismatch
 sample, inside the 2 ns step's own error of 0.007 % against a 0.5 ns step.
 A clock held high throughout had moved gain8 by 0.011 %, and two clock cycles
 a frame moved gain2 by 0.0023 %, so neither was taken. The model's stage
 transient keeps the free-running clock. In the `.ci/run` of 7b9b2b2 the 25
 runs of signoff/dapra.toml took 1.33 to 1.72 minutes each, one run a core, and
-read the ratio error 0.098 to 0.129 % at the corners and at most 0.137 % under
+read the ratio error (extracted) 0.098 to 0.129 % at the corners and at most 0.137 % under
 mismatch, as before.
