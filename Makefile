@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl tables gds layout_png curves path monitor edges crossings test pytest signoff pending clean
+.PHONY: all rtl tables gds layout_png curves path monitor edges crossings repro test pytest signoff pending clean
 
 # ---- whole converter at tt over the path inputs ------------------------------
 all: rtl gds
@@ -42,6 +42,33 @@ monitor: rtl
 edges: rtl
 	@status=0; $(SIGNOFF) sim signoff/dapra.toml edges --corner tt || status=$$?; \
 	  cat build/signoff/dapra.sim.edges/spec/edges/tt/post.log; exit $$status
+
+# ---- whole-converter words under a second solver setting, outside CI ----------
+# The first setting is a sign-off run's (REPRO_RUN, by default the last `make
+# signoff`). The second reruns path_cosim at every corner and path at tt in a
+# copy of the tree whose SAR decision guards are twice as dense (0.25 ns), and
+# dapra.repro records whether every word is the same, and whether path and
+# path_cosim agree at tt, in build/repro/repro.md. Seven runs; about an hour
+# on six cores.
+REPRO_RUN  ?= build/signoff/dapra/spec
+REPRO_TREE := build/repro/tree
+REPRO_SIM  := $(REPRO_TREE)/build/signoff
+
+repro: rtl gds
+	@grep -q '^name *= *"path_cosim"' signoff/dapra.toml || \
+	  { echo "repro: path_cosim is not yet a bench of signoff/dapra.toml (doc/failures.md, entry 37)"; exit 1; }
+	@test -d $(REPRO_RUN)/path_cosim && test -d $(REPRO_RUN)/path || \
+	  { echo "repro: $(REPRO_RUN) holds no path and path_cosim runs; run make signoff or set REPRO_RUN"; exit 1; }
+	rm -rf $(REPRO_TREE) && mkdir -p $(REPRO_TREE)/build
+	git ls-files -z | rsync -a --from0 --files-from=- . $(REPRO_TREE)
+	cp -r build/cosim build/gds build/dapra_ctrl.spice $(REPRO_TREE)/build/
+	$(PYTHON) benches/sar_guards.py 0.25 $(REPRO_TREE)/benches/sar_guards.inc
+	@cd $(REPRO_TREE) && { \
+	  $(SIGNOFF) sim -j 5 signoff/dapra.toml path_cosim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot > ../cosim.log 2>&1 & \
+	  $(SIGNOFF) sim signoff/dapra.toml path --corner tt > ../path.log 2>&1 & \
+	  wait; }
+	$(PYTHON) -m dapra.repro $(REPRO_RUN)/path $(REPRO_RUN)/path_cosim \
+	  $(REPRO_SIM)/dapra.sim.path/spec/path $(REPRO_SIM)/dapra.sim.path_cosim/spec/path_cosim build/repro/repro.md
 
 # ---- block benches at the supply and temperature crossings, outside CI ----------
 CROSSINGS       := ff_hot_lowv ss_cold_highv ss_cold_rclow ff_hot_rchigh

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dapra import measure
+from dapra import capture, measure
 
 CLOCK_PERIOD = 100e-9
 
@@ -31,6 +31,7 @@ class Mode:
 MODES = {
     "path":    Mode(frame_cycles=20,  ready_cycle=19, words=12),
     "monitor": Mode(frame_cycles=100, ready_cycle=59, words=2),
+    "path_cosim": Mode(frame_cycles=20, ready_cycle=19, words=12),
 }
 
 DATA_BITS = [f"v(d{bit})" for bit in range(10)]
@@ -120,6 +121,22 @@ def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
         ideal = measure.ideal_word(x)
         print(f"{x * 1e3:10.3f} {word.exponent:2d} {word.mantissa:5d} {ideal.exponent:8d} "
               f"{ideal.mantissa:8d} {measure.error_lsb(x, word):10.3f}")
+
+    if name == "path_cosim":
+        # The logic runs in Icarus, so the supply current is not the IP's; the
+        # figures here are the words and the decisions' timing.
+        values = {"max_error_lsb": measure.max_error_lsb(inputs, words),
+                  "min_step_lsb": measure.min_step_lsb(inputs, words)}
+        result = capture.timing(record, vdd)
+        print(f"decisions {result.decisions}: SAR margin {result.sar_margin_ns:.2f} ns, "
+              f"flash margin {result.flash_margin_ns:.2f} ns; arrivals from the rising CLK edge: "
+              f"CMP {result.cmp_arrival_ns[0]:.2f} to {result.cmp_arrival_ns[1]:.2f} ns, "
+              f"FLASH {result.flash_arrival_ns[0]:.2f} to {result.flash_arrival_ns[1]:.2f} ns")
+        values["capture_margin_ns"] = min(result.sar_margin_ns, result.flash_margin_ns)
+        values["cmp_arrival_max_ns"] = result.cmp_arrival_ns[1]
+        values["flash_arrival_max_ns"] = result.flash_arrival_ns[1]
+        values["sdc_input_delay_margin_ns"] = capture.sdc_margin_ns(result, capture.sdc_input_delays())
+        return values
 
     # whole frames from the first sampled word to the last
     start = results[0][2]

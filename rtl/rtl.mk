@@ -3,7 +3,7 @@
 # ==============================================================================
 
 .PHONY: rtl logic reset
-rtl: build/dapra_ctrl.spice
+rtl: build/dapra_ctrl.spice build/cosim/dapra_ctrl_cosim.spice build/cosim/dapra_ctrl_logic.vvp
 
 build/dapra_ctrl.json build/dapra_ctrl_gates.v &: rtl/dapra_ctrl.sv rtl/synth.tcl
 	mkdir -p build
@@ -17,6 +17,16 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ICARUS      := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 LOGIC_DUTS  := rtl/dapra_ctrl.sv build/dapra_ctrl_gates.v rtl/tb/dapra_ctrl_netlist.sv
 CELL_FILES  := $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+# ---- co-simulation split for path_cosim ----------------------------------------
+build/cosim/dapra_ctrl_cosim.spice build/cosim/dapra_ctrl_logic.v &: build/dapra_ctrl.json rtl/cosim.py rtl/netlist.py
+	python3 rtl/cosim.py
+
+# The flip-flops take 0.3 ns from clock to output, about a dfrtp_1's at the
+# typical corner (Liberty); the gates take none. The logic's timing at the
+# corners is the flow's to judge.
+build/cosim/dapra_ctrl_logic.vvp: build/cosim/dapra_ctrl_logic.v $(CELL_FILES)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s dapra_ctrl_logic -o $@ $^
 
 build/logic/dapra_ctrl_tb.vvp: rtl/tb/dapra_ctrl_tb.sv $(LOGIC_DUTS) $(CELL_FILES)
 	mkdir -p build/logic
