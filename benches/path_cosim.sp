@@ -10,9 +10,8 @@ Dapra path_cosim bench: whole converter at 500 kS/s, the logic co-simulated in I
 * d_cosim instance. The logic clock enters Icarus from the clock buffer's
 * output, as it reaches the flip-flops in path.
 *
-* Not yet a bench of signoff/dapra.toml: with d_cosim's default irreversible=1
-* the run stalls at the first time steps (doc/failures.md, entry 37), and its
-* CPU time is not yet measured.
+* Not yet a bench of signoff/dapra.toml: its whole runs and their CPU time are
+* not yet measured (doc/failures.md, entry 37).
 
 .param speed_pin = {vdd}
 
@@ -41,9 +40,9 @@ XDUT vdd 0 vinp vinn vrefp vrefn vcm clk rst_n speed
 * Into Icarus at half the supply, 10 ps after the crossing. Out of Icarus as
 * edges of 100 ps, about a kit flip-flop's into one gate, 10 ps after the
 * logic's event; every such net drives a kit cell, never an analog block.
-.model cosim_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p irreversible=0
+.model cosim_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
-.model dapra_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dapra_ctrl_logic.vvp"] delay=10p irreversible=0
+.model dapra_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dapra_ctrl_logic.vvp"] delay=10p
 
 * XSPICE devices would cut trtol to 1 (signoff-notes, ngspice item 17); keep the
 * harness's value.

@@ -124,7 +124,11 @@ listed in `signoff/pending`) and at least 47.7 dB of SNDR in monitor mode
 against 47. The mantissa bench and the model bench read the same DNL at every
 corner. path_error and path_monotonic read the bench path_cosim, in which the
 logic runs as its synthesised netlist in Icarus, and stand in
-`signoff/pending` until it is built. Before they moved to it, the transistor
+`signoff/pending` until it is built. Its deck, `benches/path_cosim.sp`, and
+the split netlist that `make rtl` writes (`rtl/cosim.py`: 34 kit cells kept
+as transistors, 148 in Icarus) exist, but the deck is not yet a bench: its
+first cut stalled in the hand-over to Icarus, and its whole runs are not yet
+measured (doc/failures.md, entry 37). Before they moved to it, the transistor
 path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The twelve words of path at tt were all ideal
 in the CI run, and a copy of its deck run with four threads of device

@@ -122,8 +122,8 @@ The table below gives the rows of the specification.
 Empty cells are corners that the row does not name, or figures that the run
 printed only as the worst corner. At the corners other than tt the two path
 rows read the bench path_cosim, in which the logic runs as its synthesised
-netlist in Icarus. It is not built yet, and both rows stand in
-`signoff/pending`. Before the rows moved, the transistor path read +245 mV at
+netlist in Icarus. Its deck is written but is not yet a bench (doc/failures.md,
+entry 37), and both rows stand in `signoff/pending`. Before the rows moved, the transistor path read +245 mV at
 ff_cold as M = 108 for 100 in a `signoff sim` run of dacb4a6's tree: a step
 of the solver flipped the flip-flop of BP2 while the SAR comparator
 regenerated, with no input of the flip-flop moving (doc/failures.md, entry

@@ -580,3 +580,40 @@ transient keeps the free-running clock. In the `.ci/run` of 7b9b2b2 the 25
 runs of signoff/dapra.toml took 1.33 to 1.72 minutes each, one run a core, and
 read the ratio error (extracted) 0.098 to 0.129 % at the corners and at most 0.137 % under
 mismatch, as before.
+
+## 37. The co-simulated path deck stalled at its first time steps
+
+The first cut of path_cosim (`benches/path_cosim.sp`: the analog blocks on
+transistors, extracted gain stage, 34 kit cells of dapra_ctrl kept as
+transistors, the other 148 in Icarus through one d_cosim instance, 16 bridges
+in and 50 out) was copied from `signoff sim signoff/dapra.toml path_cosim
+--corner tt` and `--corner ff_cold` run folders, cut to 8.3 us (reset, the
+discarded frame and two words) and run with ngspice, signoff's `.spiceinit`,
+one run a core. Neither had finished after 137 CPU minutes, where the
+all-transistor path deck of 7b9b2b2 runs 3.3 us in 2.9 CPU minutes (2,984
+time points). Copies cut to 20 ns did not finish in 300 s.
+
+What was read and run:
+
+- With the d_cosim instance removed (bridges kept), the 20 ns copy finished
+  in 1 s (17 time points); with all the XSPICE devices removed, in 3.4 s. So
+  the analog circuit and the bridges were not the cause.
+- gdb on the stalled process: ngspice's main thread spun in ivlng's `step()`
+  while the vvp thread waited in `next_advance_cb`, at every sample taken.
+- Integration method, KLU, `xtrtol`, d_cosim's `delay` (10 ps or 1 ns), its
+  `queue_size` and a Verilog precision of 1 fs in place of 1 ps each left the
+  stall as it was. With d_cosim's `irreversible=0` the run went on (8.3 us in
+  3.8 CPU minutes) but Icarus never drove an output: TRACK, AMP and the rest
+  stayed at 0 and DRDY never rose.
+- A plain harness (16 inputs, a counter module in Icarus, outputs into
+  resistors) ran with an output port of 2 or 31 bits and stalled with 33 or
+  50. With the same 50 outputs as two ports of 32 and 18 bits it ran and
+  every output moved.
+
+Cause: an output port of the Verilog module wider than 32 bits stalls the
+hand-over between d_cosim and Icarus. Fix: `rtl/cosim.py` gives the module
+one input vector (16 bits) and output vectors of at most 32 bits (OUT0 of
+32, OUT1 of 18), each MSB first in the SPICE list; d_cosim keeps its default
+`irreversible=1`. The deck cut to 3.5 us then ran in 1.46 CPU minutes with
+the SAR decision guards, and TRACK, AMP, SAMP, FB1 and IBSEL took the levels
+of reset, sampling and amplify at the cycles that the frame gives them.
