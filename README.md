@@ -127,8 +127,11 @@ logic runs as its synthesised netlist in Icarus, and stand in
 `signoff/pending` until it is built. Its deck, `benches/path_cosim.sp`, and
 the split netlist that `make rtl` writes (`rtl/cosim.py`: 34 kit cells kept
 as transistors, 148 in Icarus) exist, but the deck is not yet a bench: its
-first cut stalled in the hand-over to Icarus, and its whole runs are not yet
-measured (doc/failures.md, entry 37). Before they moved to it, the transistor
+first cut stalled in the hand-over to Icarus. After the fix, copies of its
+tt and ff_cold run folders run whole by ngspice outside signoff read all
+twelve words ideal at both corners (schematic blocks, extracted gain stage),
+in 22.3 and 22.4 CPU minutes, with shim errors still to mend before it can be
+a bench (doc/failures.md, entry 37). Before they moved to it, the transistor
 path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The twelve words of path at tt were all ideal
 in the CI run, and a copy of its deck run with four threads of device

@@ -617,3 +617,27 @@ one input vector (16 bits) and output vectors of at most 32 bits (OUT0 of
 `irreversible=1`. The deck cut to 3.5 us then ran in 1.46 CPU minutes with
 the SAR decision guards, and TRACK, AMP, SAMP, FB1 and IBSEL took the levels
 of reset, sampling and amplify at the cycles that the frame gives them.
+
+Whole runs after the fix, outside signoff and not yet judged by it: copies of
+the tt and ff_cold run folders of `signoff sim signoff/dapra.toml path_cosim`
+(a5586bb's deck with the .vvp file of a5586bb, SAR decision guards every
+0.5 ns, extracted gain stage), run whole (28.3 us) by ngspice with signoff's
+`.spiceinit` while a `.ci/run` shared the machine. Both read all twelve words
+ideal (0 LSB of error, least step 4.5 LSB), the words of path at tt in the
+`.ci/run` of 7b9b2b2, and at ff_cold +245 mV read M = 100, the word that
+entry 33 lost. tt took 22.3 CPU minutes (65,415 time points), ff_cold 22.4
+(65,516), against the goal of 15 (path_cpu_time). The least decision-to-capture
+margin, by `dapra.capture`, read 27.5 ns at tt and 24.2 ns at ff_cold (SAR;
+the flash 44.8 and 45.6 ns).
+
+Not yet read: ngspice printed "Error: time reversal (...) in Icarus Shim
+VPI!" three times at tt (at 0.3 ns and at 2.101 us, the first sampling edge)
+and once at ff_cold (0.3 ns): the ivlng shim met a time step that ngspice
+rejected after Icarus had run to it. signoff voids a run on an ngspice
+error, so the bench cannot stand until that is mended or shown harmless. The
+arrivals that `dapra.capture` measured are not yet understood either: CMP
+read from 0.56 to 78.5 ns after the rising CLK edge at ff_cold, outside the
+56.01 to 65.38 ns that flow/constraint.sdc takes from path, so either the
+measurement counts changes that are not decisions or the constraint is wrong;
+its margin row is not added. The second solver setting (make repro) has not
+been run.
