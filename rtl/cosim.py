@@ -23,12 +23,12 @@ Run from the project's root after rtl/synth.tcl and rtl/netlist.py.
 """
 
 import json
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist import CONSTANT, KIT_SPICE, SOURCE, SUPPLY, TOP, WIRE_LOAD, kit_cells, port_names  # noqa: E402
+from netlist import (KIT_SPICE, SOURCE, SUPPLY, TOP, WIRE_LOAD, bit_node,  # noqa: E402
+                     instance_labels, kit_cells, port_names)
 
 TARGET_DIR = Path("build/cosim")
 VERILOG = TARGET_DIR / "dapra_ctrl_logic.v"
@@ -73,20 +73,10 @@ def main() -> None:
     kept, logic = split(module, names)
     cells = module["cells"]
     # The labels of rtl/netlist.py, so that a kept cell has its name in path.
-    labels, numbered = {}, 0
-    for instance in sorted(cells):
-        if instance.startswith("$"):
-            labels[instance] = f"X{numbered}"
-            numbered += 1
-        else:
-            labels[instance] = "X" + re.sub(r"\W+", "_", instance).strip("_")
+    labels = instance_labels(cells)
 
     def net(bit) -> str:
-        if isinstance(bit, str):
-            if bit not in CONSTANT:
-                sys.exit(f"cosim.py: undriven or unknown bit {bit!r}")
-            return CONSTANT[bit]
-        return names.get(bit, f"n{bit}")
+        return bit_node(bit, names, "cosim.py")
 
     def pins(instance: str, direction: str) -> list:
         cell = cells[instance]

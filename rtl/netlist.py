@@ -81,6 +81,29 @@ def port_names(module: dict) -> tuple[dict[int, str], list[str]]:
     return names, order
 
 
+def bit_node(bit, names: dict, caller: str) -> str:
+    """Node of a netlist bit: a supply for a constant, else its port name or
+    n<bit>, which NAMES then remembers."""
+    if isinstance(bit, str):
+        if bit not in CONSTANT:
+            sys.exit(f"{caller}: undriven or unknown bit {bit!r}")
+        return CONSTANT[bit]
+    return names.setdefault(bit, f"n{bit}")
+
+
+def instance_labels(cells: dict) -> dict[str, str]:
+    """SPICE labels: cells named in the RTL (the analog drivers) keep their
+    names, the cells of synthesis are numbered in sorted order."""
+    labels, numbered = {}, 0
+    for instance in sorted(cells):
+        if instance.startswith("$"):
+            labels[instance] = f"X{numbered}"
+            numbered += 1
+        else:
+            labels[instance] = "X" + re.sub(r"\W+", "_", instance).strip("_")
+    return labels
+
+
 def main() -> None:
     if not SOURCE.exists():
         sys.exit(f"netlist.py: {SOURCE} is missing; run rtl/synth.tcl first")
@@ -92,14 +115,10 @@ def main() -> None:
     names, order = port_names(module)
 
     def node(bit) -> str:
-        if isinstance(bit, str):
-            if bit not in CONSTANT:
-                sys.exit(f"netlist.py: undriven or unknown bit {bit!r}")
-            return CONSTANT[bit]
-        return names.setdefault(bit, f"n{bit}")
+        return bit_node(bit, names, "netlist.py")
 
+    labels = instance_labels(module["cells"])
     lines = []
-    numbered = 0
     transistors = 0
     counts: dict[str, int] = {}
     for instance, cell in sorted(module["cells"].items()):
@@ -116,14 +135,7 @@ def main() -> None:
                 nodes.append(node(connections[pin][0]))
             else:
                 sys.exit(f"netlist.py: pin {pin} of {instance} ({kind}) is not connected")
-        # Cells named in the RTL (the analog drivers) keep their names, the
-        # cells of synthesis are numbered.
-        if instance.startswith("$"):
-            label = f"X{numbered}"
-            numbered += 1
-        else:
-            label = "X" + re.sub(r"\W+", "_", instance).strip("_")
-        lines.append(f"{label} {' '.join(nodes)} {kind}")
+        lines.append(f"{labels[instance]} {' '.join(nodes)} {kind}")
         transistors += devices
         counts[kind] = counts.get(kind, 0) + 1
 

@@ -131,7 +131,9 @@ first cut stalled in the hand-over to Icarus. After the fix, copies of its
 tt and ff_cold run folders run whole by ngspice outside signoff read all
 twelve words ideal at both corners (schematic blocks, extracted gain stage),
 in 22.3 and 22.4 CPU minutes, with shim errors still to mend before it can be
-a bench (doc/failures.md, entry 37). Before they moved to it, the transistor
+a bench (doc/failures.md, entry 37). Those words were not run under a second
+solver setting, and neither were the words of path at tt in the `.ci/run` of
+a5586bb. Before they moved to it, the transistor
 path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The twelve words of path at tt were all ideal
 in the CI run, and a copy of its deck run with four threads of device
