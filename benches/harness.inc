@@ -24,17 +24,19 @@ Rrst    rst_s   rst_n 50
 Rspeed  speed_s speed 50
 
 * ---- step guards, bench only ---------------------------------------------------
-* Breakpoints every 0.2 ns for 1.6 ns from each clock edge. Without them the
-* solver crossed the flip-flops' clock edge in 0.4 ns steps and settled on the
-* old state of some of them, so the counter skipped states. Every 0.1 ns gave
-* the same states at 40% more time points.
-Vgd0    gd0     0 pulse(0 1 1.5000u 0.2n 0.2n 49.6n 100n)
+* Breakpoints every 0.2 ns from 0.2 to 1.6 ns after the start of each clock
+* edge at the pin, rising and falling (the clock source adds 0 and 1 ns), so the
+* buffered clock (CLKL, about 0.5 ns behind the pin) is covered at both edges
+* (design review, finding 26). Without guards the solver crossed the flip-flops'
+* clock edge in 0.4 ns steps and settled on the old state of some of them, so
+* the counter skipped states (doc/failures.md, entry 13).
+Vgd0    gd0     0 pulse(0 1 1.5002u 0.2n 0.2n 49.8n 100n)
 Rgd0    gd0     0 1k
-Vgd1    gd1     0 pulse(0 1 1.5004u 0.2n 0.2n 49.6n 100n)
+Vgd1    gd1     0 pulse(0 1 1.5006u 0.2n 0.2n 49.8n 100n)
 Rgd1    gd1     0 1k
-Vgd2    gd2     0 pulse(0 1 1.5008u 0.2n 0.2n 49.6n 100n)
+Vgd2    gd2     0 pulse(0 1 1.5010u 0.2n 0.2n 49.8n 100n)
 Rgd2    gd2     0 1k
-Vgd3    gd3     0 pulse(0 1 1.5012u 0.2n 0.2n 49.6n 100n)
+Vgd3    gd3     0 pulse(0 1 1.5014u 0.2n 0.2n 49.8n 100n)
 Rgd3    gd3     0 1k
 
 * ---- input legs, 1 kOhm each ----------------------------------------------------

@@ -8,6 +8,11 @@ Dapra path bench: whole converter at 500 kS/s, DC inputs either side of each bou
 
 .include $ROOT/benches/path_inputs.inc
 
+* Steps of at most 0.5 ns through every SAR decision window: a longer step
+* across a regenerating comparator set a flip-flop with its clock idle
+* (doc/failures.md, entries 30 and 33).
+.include $ROOT/benches/sar_guards.inc
+
 .control
 set wr_vecnames
 set wr_singlescale

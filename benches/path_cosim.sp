@@ -10,8 +10,10 @@ Dapra path_cosim bench: whole converter at 500 kS/s, the logic co-simulated in I
 * d_cosim instance. The logic clock enters Icarus from the clock buffer's
 * output, as it reaches the flip-flops in path.
 *
-* Not yet a bench of signoff/dapra.toml: its whole runs and their CPU time are
-* not yet measured (doc/failures.md, entry 37).
+* The bench of path_error, path_monotonic, capture_margin and
+* sdc_input_delay_margin at every corner (signoff/dapra.toml). Its post-
+* processor prints the words, then the decisions' margins to the CLKL edges
+* that take them and the CMP and FLASH arrivals (dapra/capture.py).
 
 .param speed_pin = {vdd}
 
@@ -38,11 +40,16 @@ XDUT vdd 0 vinp vinn vrefp vrefn vcm clk rst_n speed
 
 * ---- bridges and the logic -----------------------------------------------------
 * Into Icarus at half the supply, 10 ps after the crossing. Out of Icarus as
-* edges of 100 ps, about a kit flip-flop's into one gate, 10 ps after the
-* logic's event; every such net drives a kit cell, never an analog block.
+* edges of 100 ps, about a kit flip-flop's into one gate; every such net drives
+* a kit cell, never an analog block. Each output of the logic leaves d_cosim
+* 0.3 ns after the event in Icarus, about a dfrtp_1's clock to output at the
+* typical corner; the flip-flops in Icarus take one 1 ps tick (rtl/rtl.mk).
+* With the delay here rather than in Icarus, ngspice, which steps back from a
+* rejected step, never lands before an output that Icarus has already made
+* (doc/failures.md, entry 38).
 .model cosim_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
-.model dapra_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dapra_ctrl_logic.vvp"] delay=10p
+.model dapra_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dapra_ctrl_logic.vvp"] delay=0.3n
 
 * XSPICE devices would cut trtol to 1 (signoff-notes, ngspice item 17); keep the
 * harness's value.

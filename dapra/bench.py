@@ -127,7 +127,9 @@ def figures(directory: Path, name: str, vdd: float) -> dict[str, float]:
         # figures here are the words and the decisions' timing.
         values = {"max_error_lsb": measure.max_error_lsb(inputs, words),
                   "min_step_lsb": measure.min_step_lsb(inputs, words)}
-        result = capture.timing(record, vdd)
+        # from the sampling edge of the discarded frame 0, the first after reset
+        frame0 = results[0][2] - mode.frame_cycles * CLOCK_PERIOD
+        result = capture.timing(record, vdd, start=frame0 - 1e-9)
         print(f"decisions {result.decisions}: SAR margin {result.sar_margin_ns:.2f} ns, "
               f"flash margin {result.flash_margin_ns:.2f} ns; arrivals from the rising CLK edge: "
               f"CMP {result.cmp_arrival_ns[0]:.2f} to {result.cmp_arrival_ns[1]:.2f} ns, "

@@ -45,15 +45,24 @@ def crossings(time, signal, threshold, direction):
 
 
 def settled(time, signal, vdd):
-    """Times at which the signal comes within 10 % of a rail after a swing."""
-    rises = crossings(time, signal, 0.9 * vdd, +1)
-    falls = crossings(time, signal, 0.1 * vdd, -1)
-    return np.sort(np.concatenate([rises, falls]))
+    """Times at which the signal, having swung through half the supply, comes
+    within 10 % of the rail it swings to. A kick that never reaches half the
+    supply is no change."""
+    times = []
+    for direction, rail in ((+1, 0.9 * vdd), (-1, 0.1 * vdd)):
+        swings = crossings(time, signal, 0.5 * vdd, direction)
+        reached = crossings(time, signal, rail, direction)
+        for when in swings:
+            later = reached[reached >= when]
+            if len(later):
+                times.append(later[0])
+    return np.sort(np.array(times))
 
 
-def decision_margins(time, set_p, set_n, output, clk_pin, clkl, vdd, fire, capture):
-    """(decision times, margins) of one comparator. FIRE is the direction of the
-    pin's clock edge that fires it, CAPTURE that of the CLKL edge that takes it."""
+def decision_margins(time, set_p, set_n, output, clk_pin, clkl, vdd, fire, capture, start):
+    """Margins of one comparator's decisions after START. FIRE is the direction
+    of the pin's clock edge that fires it, CAPTURE that of the CLKL edge that
+    takes it."""
     half = 0.5 * vdd
     decided = crossings(time, np.maximum(set_p, set_n), half, +1)
     fires = crossings(time, clk_pin, half, fire)
@@ -61,7 +70,7 @@ def decision_margins(time, set_p, set_n, output, clk_pin, clkl, vdd, fire, captu
     changes = crossings(time, output, half, +1)
     changes = np.sort(np.concatenate([changes, crossings(time, output, half, -1)]))
     margins = []
-    for when in decided:
+    for when in decided[decided > start]:
         before = fires[fires < when]
         if len(before) == 0:
             continue                                    # before the clock ran
@@ -76,18 +85,22 @@ def decision_margins(time, set_p, set_n, output, clk_pin, clkl, vdd, fire, captu
     return np.array(margins)
 
 
-def arrivals(time, output, clk_pin, vdd):
-    """From the last rising pin edge to each settling of OUTPUT, in ns."""
+def arrivals(time, output, clk_pin, vdd, start):
+    """From the last rising pin edge to each settling of OUTPUT after START, in ns."""
     edges = crossings(time, clk_pin, 0.5 * vdd, +1)
     values = []
     for when in settled(time, output, vdd):
+        if when <= start:
+            continue
         before = edges[edges < when]
         if len(before):
             values.append(when - before[-1])
     return np.array(values) * 1e9
 
 
-def timing(record, vdd: float) -> Timing:
+def timing(record, vdd: float, start: float) -> Timing:
+    """START is the sampling edge of the first frame after reset: before it the
+    logic is held in reset and takes no decision."""
     def need(name):
         if name not in record:
             raise measure.MeasurementError(f"the record has no {name}")
@@ -97,18 +110,19 @@ def timing(record, vdd: float) -> Timing:
     clk_pin = need("v(clk)")
     clkl = need("v(xdut.clkl)")
     sar = decision_margins(time, need("v(xdut.xana.xcmp.sp)"), need("v(xdut.xana.xcmp.sn)"),
-                           need("v(xdut.cmp)"), clk_pin, clkl, vdd, fire=-1, capture=+1)
+                           need("v(xdut.cmp)"), clk_pin, clkl, vdd, fire=-1, capture=+1,
+                           start=start)
     flash = []
     flash_arrivals = []
     for bit in range(6):
         prefix = f"v(xdut.xana.xflash.xc{bit}."
         flash.append(decision_margins(time, need(prefix + "sp)"), need(prefix + "sn)"),
                                       need(f"v(xdut.flash{bit})"), clk_pin, clkl, vdd,
-                                      fire=+1, capture=-1))
-        flash_arrivals.append(arrivals(time, need(f"v(xdut.flash{bit})"), clk_pin, vdd))
+                                      fire=+1, capture=-1, start=start))
+        flash_arrivals.append(arrivals(time, need(f"v(xdut.flash{bit})"), clk_pin, vdd, start))
     flash_all = np.concatenate(flash)
     flash_arr = np.concatenate(flash_arrivals)
-    cmp_arr = arrivals(time, need("v(xdut.cmp)"), clk_pin, vdd)
+    cmp_arr = arrivals(time, need("v(xdut.cmp)"), clk_pin, vdd, start)
     if len(sar) == 0 or len(flash_all) == 0:
         raise measure.MeasurementError("no comparator decision was found in the record")
     if len(cmp_arr) == 0 or len(flash_arr) == 0:

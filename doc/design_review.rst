@@ -322,7 +322,7 @@ lists the cases of that review. A bench named here is one of
 The landed model, logic benches, flow and drawn gain stage were read again
 side by side, and a draft of the whole-converter plan with the logic
 co-simulated was read against them. The table below lists the cases of that
-review that the present design covers. The others (26 to 34, 37) are covered
+review that the present design covers. The others (28 to 34) are covered
 as their parts are built, and the rows that they guard stand in
 ``signoff/pending`` until then.
 
@@ -335,6 +335,50 @@ as their parts are built, and the rows that they guard stand in
      - Severity
      - Fix
      - Covered by
+   * - 26
+     - The whole-converter words were partly the solver's: the step guards
+       bounded the steps only at the clock pin's edges, ending 0.2 ns after
+       the falling edge, and nothing bounded the steps through the SAR
+       comparator's regeneration. At ff_cold one 0.8 ns step across a 1.4 mV
+       decision set BP2's flip-flop with its clock idle, and +245 mV read
+       M = 108 for 100 (doc/failures.md, entry 33).
+     - serious
+     - Clock-edge guards every 0.2 ns from 0.2 to 1.6 ns after both edges of
+       the pin (``benches/harness.inc``); guards every 0.5 ns from 0.5 to
+       25 ns after the falling edge of each SAR cycle in path and path_cosim
+       (``benches/sar_guards.inc``, from ``benches/sar_guards.py``); the logic
+       co-simulated in Icarus at the corners (path_cosim), with the kit
+       buffers and the cells that receive FLASH and CMP kept as transistors;
+       ``make repro`` reruns both benches with the SAR guards at 0.25 ns
+       (doc/failures.md, entries 37 and 38).
+     - path_error and path_monotonic on path_cosim at every corner,
+       path_tt_error and path_tt_monotonic on path at tt, and the
+       reproduction run recorded in doc/failures.md (entry 38).
+   * - 27
+     - path_error and path_monotonic, met at every corner in the CI run of
+       05ef4ba, were put in ``signoff/pending`` when they missed at ff_cold.
+     - serious
+     - The rows are met again through case 26 and are no longer in
+       ``signoff/pending``; a miss of either fails CI.
+     - path_error and path_monotonic on path_cosim at every corner in each
+       ``.ci/run``.
+   * - 37
+     - On the edge that ends the SAR, the output register in Icarus takes BP
+       while the transistor flip-flops clear it, so with equal bridge delays
+       the word is right only by 0.2 to 0.5 ns.
+     - moderate
+     - With the buffer partition of case 35, every flip-flop of dapra_ctrl
+       runs in Icarus (the cells kept as transistors are the output buffers
+       and 13 gates that receive FLASH and CMP), so the SAR register and the
+       output register take the same clock event there, ordered by the
+       flip-flops' 1 ps tick. The logic clock enters Icarus from the clock
+       buffer's output (CLKL) through a 10 ps bridge, and every output of the
+       logic leaves d_cosim 0.3 ns after its event in Icarus
+       (doc/failures.md, entry 38).
+     - capture_margin on path_cosim at every corner (least time from a CMP or
+       FLASH decision to the CLKL edge that takes it), sdc_input_delay_margin
+       (the arrivals against flow/constraint.sdc), and the words of
+       path_error and path_monotonic.
    * - 35
      - The draft kept the kit cells that drive the analog nets as
        transistors, and the SAR register's own flip-flops drove BP and BN.

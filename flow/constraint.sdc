@@ -23,23 +23,30 @@ set_load 0.02 [all_outputs]
 
 # ---- flash comparators -------------------------------------------------------
 # From the rising CLK edge at the converter's pin, through TRACK, PH1E and FCLK,
-# to FLASH within 10 % of its rail at the logic's pins. Measured on transistors
-# (path deck cut to four frames at +255, -255, -245 and +67.5 mV, extracted
-# gain stage), each bit that changed:
-#   tt        3.61 ns earliest, 5.61 ns worst (FLASH[0] rising, frame at 8.1 us)
-#   ss_cold   3.98 ns earliest, 6.31 ns worst (FLASH[0] rising, frame at 8.1 us)
-# The exponent latch takes FLASH on the falling edge.
-set_input_delay -clock CLK -max 6.31 [get_ports {FLASH[*]}]
-set_input_delay -clock CLK -min 3.61 [get_ports {FLASH[*]}]
+# to FLASH within 10 % of its rail at the logic's pins, for every change after
+# a swing through half the supply, from frame 0 on. Measured by path_cosim
+# (analog blocks on transistors, the logic in Icarus), whole runs outside
+# signoff of a5586bb's tree (doc/failures.md, entries 37 and 38):
+#   tt        4.65 ns earliest, 5.73 ns latest
+#   ff_cold   3.89 ns earliest, 4.89 ns latest
+# and on path's transistors in a cut to four frames (dacb4a6): ss_cold 3.98 to
+# 6.31 ns. The bounds hold these with room for the other corners; the row
+# sdc_input_delay_margin checks every corner's arrivals against them in each
+# sign-off run. The exponent latch takes FLASH on the falling edge.
+set_input_delay -clock CLK -max 8.0 [get_ports {FLASH[*]}]
+set_input_delay -clock CLK -min 3.0 [get_ports {FLASH[*]}]
 
 # ---- SAR comparator ----------------------------------------------------------
 # SCLK fires the comparator at the falling CLK edge, and the SAR register takes
 # CMP on the next rising edge. Rising CLK edge to CMP within 10 % of its rail,
-# every decision that changed it in the same runs:
-#   tt        56.01 ns earliest, 64.31 ns worst (CMP rising, cycle at 7.7 us)
-#   ss_cold   56.10 ns earliest, 65.38 ns worst (CMP rising, cycle at 5.7 us)
-set_input_delay -clock CLK -max 65.38 [get_ports CMP]
-set_input_delay -clock CLK -min 56.01 [get_ports CMP]
+# counted as for FLASH, in the same runs:
+#   tt        56.19 ns earliest, 64.81 ns latest
+#   ff_cold   54.72 ns earliest, 62.30 ns latest
+# and on path's transistors (dacb4a6): ss_cold 56.10 to 65.38 ns. A residue
+# near zero regenerates slowly, so the latest bound keeps 15 ns over the worst
+# measured and still leaves 20 ns to the capturing edge.
+set_input_delay -clock CLK -max 80.0 [get_ports CMP]
+set_input_delay -clock CLK -min 52.0 [get_ports CMP]
 
 # ---- reset and speed ---------------------------------------------------------
 # RST_N is released in the low half of CLK, at least 5 ns from either edge.

@@ -22,11 +22,14 @@ CELL_FILES  := $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 build/cosim/dapra_ctrl_cosim.spice build/cosim/dapra_ctrl_logic.v &: build/dapra_ctrl.json rtl/cosim.py rtl/netlist.py
 	python3 rtl/cosim.py
 
-# The flip-flops take 0.3 ns from clock to output, about a dfrtp_1's at the
-# typical corner (Liberty); the gates take none. The logic's timing at the
-# corners is the flow's to judge.
-build/cosim/dapra_ctrl_logic.vvp: build/cosim/dapra_ctrl_logic.v $(CELL_FILES)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3 -s dapra_ctrl_logic -o $@ $^
+# The flip-flops take one 1 ps tick from clock to output, only to order their
+# updates; the gates take none. The 0.3 ns of a dfrtp_1's clock to output at the
+# typical corner (Liberty) is the d_cosim delay in benches/path_cosim.sp, so
+# that ngspice never steps back across an output that Icarus has already made
+# (doc/failures.md, entry 38). The logic's timing at the corners is the flow's
+# to judge.
+build/cosim/dapra_ctrl_logic.vvp: build/cosim/dapra_ctrl_logic.v $(CELL_FILES) rtl/rtl.mk
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001 -s dapra_ctrl_logic -o $@ $(filter %.v,$^)
 
 build/logic/dapra_ctrl_tb.vvp: rtl/tb/dapra_ctrl_tb.sv $(LOGIC_DUTS) $(CELL_FILES)
 	mkdir -p build/logic

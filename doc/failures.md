@@ -437,7 +437,7 @@ step by 0.023 pp and was not taken. The bisection runs at 500 kS/s only and
 the monitor mode takes the same thresholds: the runs at tt, ss_hot and ff_hot
 had found both speeds' six thresholds equal to the bench's 0.25 mV bracket.
 
-## 33. One word wrong at ff_cold: a solver step flipped a SAR flip-flop (open)
+## 33. One word wrong at ff_cold: a solver step flipped a SAR flip-flop (answered by entry 38)
 
 The lost CI run of dacb4a6 read +245 mV at ff_cold as M = 108 in place of
 100 (path_error 8 LSB, path_monotonic -3.5 LSB, path bench, extracted gain
@@ -641,3 +641,76 @@ read from 0.56 to 78.5 ns after the rising CLK edge at ff_cold, outside the
 measurement counts changes that are not decisions or the constraint is wrong;
 its margin row is not added. The second solver setting (make repro) has not
 been run.
+
+## 38. Icarus shim errors and counted kicks in path_cosim; SAR guards in path
+
+Entry 37 left two things unread in the whole path_cosim runs: the shim's
+"Error: time reversal" lines, which void a run under signoff, and CMP
+arrivals (0.56 to 78.5 ns after the rising CLK edge) outside the constraint's.
+
+**Time reversal.** A copy of the tt run folder of entry 37, cut to 3.5 us
+(a5586bb's deck and .vvp file), printed the same three errors as the whole
+run: Icarus at 0.3 ns asked back to 0.2285 ns, and at 2.101168 us asked back
+to 2.101141 and 2.101165 us. Read against ngspice's d_cosim code model and
+the ivlng VPI module (imr/ngspice, src/xspice/icm/digital/d_cosim/cfunc.mod
+and src/xspice/verilog/vpi.c): on an accepted step d_cosim runs Icarus up to
+the step's end; if Icarus makes an output more than d_cosim's `delay` before
+that end, d_cosim sets a breakpoint just after the output and ngspice redoes
+the step. If the redone step is cut again (it fails to converge or its
+truncation error is too large), ngspice accepts a time before the output
+that Icarus has already passed, and the shim, which cannot step back, prints
+the error and waits. With the flip-flops' 0.3 ns clock-to-output in Icarus
+(UNIT_DELAY) and a 10 ps `delay`, nearly every clock edge needed such a redo
+of up to 0.3 ns, across the edge's own activity; at 0.3 ns it met the supply
+start, at 2.101 us the first sampling edge. Each error held back any input
+in the skipped tens of picoseconds to Icarus's time: harmless to the words
+here, but a voided run.
+
+Fix: the 0.3 ns moves out of Icarus into d_cosim's `delay` (0.3 ns), and the
+flip-flops in Icarus take one 1 ps tick (`-DUNIT_DELAY=#0.001`, only to order
+their updates). An output now comes 1 ps after the input event at which
+ngspice already stands, and leaves d_cosim 0.3 ns later without a redo
+unless ngspice stepped more than 0.3 ns past it; a redo then starts from the
+input event and would have to be cut five times over to land before the
+output. The flip-flops' outputs leave at the same time as before (about
+0.31 ns after CLKL crosses half the supply); outputs of gates in Icarus now
+leave 0.3 ns after their inputs where they left 10 ps after. The same cut
+with the new .vvp file and delay printed no error, in 56.4 CPU s against
+55.6, and CMP and FLASH3 settled within 1.4 ps and 59 ps of the old cut's.
+The whole run of `signoff sim signoff/dapra.toml path_cosim --corner tt`
+of this tree (extracted gain stage) then printed no error and read all twelve
+words ideal (0 LSB of error, least step 4.5 LSB), with a SAR capture margin
+of 35.34 ns and a flash margin of 44.80 ns, in 16.5 minutes of wall time
+(62,843 time points; two other ngspice runs shared the machine).
+
+**Arrivals.** The samples around the four early CMP "arrivals" at tt (1.50,
+1.80, 2.00 and 2.10 us) show CMP kicked to 0.18 V and back when the SAR
+comparator resets on a rising edge: `dapra.capture` counted any crossing of
+10 % of the supply as a settling. The 74 to 78 ns arrivals at ff_cold came
+before 2.1 us, while reset holds the logic and the references still settle.
+Fix: a change counts only once the output swings through half the supply,
+and decisions and arrivals count from the sampling edge of frame 0, the
+first after reset. Read again this way, entry 37's records give CMP 56.19 to
+64.81 ns at tt and 54.72 to 62.30 ns at ff_cold, FLASH 4.65 to 5.73 ns and
+3.89 to 4.89 ns, and SAR capture margins of 35.4 and 38.2 ns.
+flow/constraint.sdc now bounds FLASH by 3 and 8 ns and CMP by 52 and 80 ns,
+and the row sdc_input_delay_margin checks each corner's arrivals against
+them.
+
+**SAR guards in path.** path now includes benches/sar_guards.inc, like
+path_cosim. A copy of `signoff sim signoff/dapra.toml path --corner tt`'s run
+folder cut to 6.3 us (reset, frame 0 and one word) took 560.2 CPU s with the
+guards and 460.5 without (+22 %; 9,523 time points after 2.1 us against
+5,930), and both read the same word (971). The whole run should take about
+43 minutes at tt (33.9 in the `.ci/run` of 7b9b2b2); path's `minutes` key is
+75. The clock-edge guards of both decks now place breakpoints every 0.2 ns
+from 0.2 to 1.6 ns after each edge at the pin, rising and falling; at the
+falling edge they used to end 1.2 ns after its start (design review,
+finding 26).
+
+**path_cosim's CPU time.** Every flip-flop of dapra_ctrl runs in Icarus in
+path_cosim, so its clock-edge guards guard only the analog blocks' own
+latches and the kit gates. A copy of the tt run folder cut to 6.3 us took
+198.3 CPU s with the guards every 0.2 ns and 183.5 s with them every 0.4 ns
+(-7.5 %, the same word); that is not enough to reach the goal of 15 minutes,
+so the guards stay as in path, and path_cpu_time stays in signoff/pending.
