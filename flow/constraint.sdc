@@ -25,26 +25,30 @@ set_load 0.02 [all_outputs]
 # From the rising CLK edge at the converter's pin, through TRACK, PH1E and FCLK,
 # to FLASH within 10 % of its rail at the logic's pins, for every change after
 # a swing through half the supply, from frame 0 on. Measured by path_cosim
-# (analog blocks on transistors, the logic in Icarus), whole runs outside
-# signoff of a5586bb's tree (doc/failures.md, entries 37 and 38):
-#   tt        4.65 ns earliest, 5.73 ns latest
-#   ff_cold   3.89 ns earliest, 4.89 ns latest
-# and on path's transistors in a cut to four frames (dacb4a6): ss_cold 3.98 to
-# 6.31 ns. The bounds hold these with room for the other corners; the row
+# (analog blocks on transistors, extracted gain stage, the logic in Icarus) in
+# the .ci/run of c736281 (doc/failures.md, entry 39):
+#   tt        4.67 ns earliest, 5.77 ns latest
+#   ss_cold   5.03 ns earliest, 6.37 ns latest
+#   ss_hot    5.98 ns earliest, 8.22 ns latest
+#   ff_cold   3.85 ns earliest, 4.84 ns latest
+#   ff_hot    4.09 ns earliest, 5.80 ns latest
+# The bounds hold these with about 0.8 ns below and 1.8 ns above; the row
 # sdc_input_delay_margin checks every corner's arrivals against them in each
 # sign-off run. The exponent latch takes FLASH on the falling edge.
-set_input_delay -clock CLK -max 8.0 [get_ports {FLASH[*]}]
+set_input_delay -clock CLK -max 10.0 [get_ports {FLASH[*]}]
 set_input_delay -clock CLK -min 3.0 [get_ports {FLASH[*]}]
 
 # ---- SAR comparator ----------------------------------------------------------
 # SCLK fires the comparator at the falling CLK edge, and the SAR register takes
 # CMP on the next rising edge. Rising CLK edge to CMP within 10 % of its rail,
 # counted as for FLASH, in the same runs:
-#   tt        56.19 ns earliest, 64.81 ns latest
-#   ff_cold   54.72 ns earliest, 62.30 ns latest
-# and on path's transistors (dacb4a6): ss_cold 56.10 to 65.38 ns. A residue
-# near zero regenerates slowly, so the latest bound keeps 15 ns over the worst
-# measured and still leaves 20 ns to the capturing edge.
+#   tt        56.18 ns earliest, 64.78 ns latest
+#   ss_cold   56.24 ns earliest, 65.73 ns latest
+#   ss_hot    58.59 ns earliest, 71.92 ns latest
+#   ff_cold   54.69 ns earliest, 62.24 ns latest
+#   ff_hot    56.93 ns earliest, 65.77 ns latest
+# A residue near zero regenerates slowly, so the latest bound keeps 8 ns over
+# the worst measured and still leaves 20 ns to the capturing edge.
 set_input_delay -clock CLK -max 80.0 [get_ports CMP]
 set_input_delay -clock CLK -min 52.0 [get_ports CMP]
 

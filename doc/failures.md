@@ -714,3 +714,18 @@ latches and the kit gates. A copy of the tt run folder cut to 6.3 us took
 198.3 CPU s with the guards every 0.2 ns and 183.5 s with them every 0.4 ns
 (-7.5 %, the same word); that is not enough to reach the goal of 15 minutes,
 so the guards stay as in path, and path_cpu_time stays in signoff/pending.
+
+## 39. The constraint's FLASH bound missed at ss_hot
+
+In the `.ci/run` of c736281 the row sdc_input_delay_margin read -0.22 ns at
+ss_hot: path_cosim measured FLASH up to 8.22 ns after the rising CLK edge
+there, past the 8.0 ns that entry 38 had set as the latest bound in
+flow/constraint.sdc, from tt and ff_cold alone (the earlier ss_cold figure,
+6.31 ns, came from path). The other corners read 0.85 to 1.67 ns, and every
+CMP arrival (54.69 to 71.92 ns) lay inside 52 to 80 ns.
+
+Cause: a bound set before the slow hot corner was measured; the latch that
+takes FLASH on the falling edge (50 ns) has 40 ns to spare, so nothing in
+the converter failed. Fix: the latest FLASH input delay is now 10.0 ns, with
+every corner's arrivals of that run written beside it. A later bound is the
+stricter one for the flow's setup check, so no timing check was eased.
