@@ -103,7 +103,7 @@ of the specification, with their status as `signoff/pending` gives it.
 |---|---|---|---|---|
 | path_tt_error: worst decoded error, 500 kS/s (ext) | at most 2 LSB | 0 LSB | tt only | met |
 | path_tt_monotonic (ext) | at least 0 LSB | 4.5 LSB | tt only | met |
-| path_error, path_monotonic: the same with the logic co-simulated, every corner | at most 2 LSB, at least 0 LSB | | | not built (path_cosim) |
+| path_error, path_monotonic: the same with the logic co-simulated, every corner (ext) | at most 2 LSB, at least 0 LSB | 0 LSB, 4.5 LSB | 1 LSB (ss_hot), 4.5 LSB | met |
 | monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
 | power_500k (ext) | at most 0.85 mW | 0.332 mW | tt only | met |
 | power_100k (ext) | at most 0.36 mW | 0.102 mW | tt only | met |
@@ -122,25 +122,24 @@ of the specification, with their status as `signoff/pending` gives it.
 The stretch rows read 64.5 dB of dynamic range at ff_hot against 65 (missed,
 listed in `signoff/pending`) and at least 47.7 dB of SNDR in monitor mode
 against 47. The mantissa bench and the model bench read the same DNL at every
-corner. path_error and path_monotonic read the bench path_cosim, in which the
-logic runs as its synthesised netlist in Icarus, and stand in
-`signoff/pending` until it is built. Its deck, `benches/path_cosim.sp`, and
-the split netlist that `make rtl` writes (`rtl/cosim.py`: 34 kit cells kept
-as transistors, 148 in Icarus) exist, but the deck is not yet a bench: its
-first cut stalled in the hand-over to Icarus. After the fix, copies of its
-tt and ff_cold run folders run whole by ngspice outside signoff read all
-twelve words ideal at both corners (schematic blocks, extracted gain stage),
-in 22.3 and 22.4 CPU minutes, with shim errors still to mend before it can be
-a bench (doc/failures.md, entry 37). Those words were not run under a second
-solver setting, and neither were the words of path at tt in the `.ci/run` of
-a5586bb. Before they moved to it, the transistor
-path read 8 LSB at ff_cold, a word that a solver step had set
-(doc/failures.md, entry 33). The twelve words of path at tt were all ideal
-in the CI run, and a copy of its deck run with four threads of device
-evaluation in place of one, a second solver setting, gave the same twelve
-words (20.2 minutes of wall time, 80 CPU minutes). The monitor words have not
-been run under a second solver setting. `doc/datasheet.md`
-gives every corner.
+corner. path_error and path_monotonic read the bench path_cosim
+(`benches/path_cosim.sp`), in which the analog blocks run on transistors
+(extracted gain stage) and dapra_ctrl's synthesised netlist runs in Icarus
+through one d_cosim instance, with its 21 output buffers and the 13 gates
+that receive FLASH and CMP kept as transistors (`rtl/cosim.py`, written by
+`make rtl`). In the `.ci/run` of c736281 it read all twelve words ideal at
+tt, ss_cold, ff_cold and ff_hot, and four mantissas one LSB nearer zero at ss_hot (path_error
+1 LSB, least step 4.5 LSB at every corner); path, with every cell on
+transistors, read the same twelve words as path_cosim at tt. Both decks bound
+the solver's step through every SAR decision window and at both clock edges
+(doc/failures.md, entry 38). That run failed one row, sdc_input_delay_margin
+at ss_hot (FLASH at 8.22 ns against the constraint's 8.0), mended in the
+constraint (entry 39). `make repro` reruns path_cosim at every corner and path
+at tt with the SAR guards twice as dense and compares the words; its result is
+in doc/failures.md, entry 38. Before the rows moved to path_cosim, the
+transistor path read 8 LSB at ff_cold, a word that a solver step had set
+(doc/failures.md, entry 33). The monitor words have not been run under a
+second solver setting. `doc/datasheet.md` gives every corner.
 
 The project's own rows are in the next table.
 
@@ -210,44 +209,38 @@ curves (`dapra/curves.py`) from the last sign-off run. CI runs `.ci/run`,
 which installs what it uses and calls `make test`.
 
 The whole-converter runs are long. The table below gives the minutes of each
-bench in the `.ci/run` of 7b9b2b2 in a fresh clone, as `python3 -m
+bench in the `.ci/run` of c736281 in a fresh clone, as `python3 -m
 dapra.runtimes build/signoff/dapra build/signoff/gainstage` read them from the
 run folders (first file written to last). signoff/dapra.toml ran on seven
-cores with one run a core, so its minutes are CPU minutes. signoff/gainstage.toml
-ran on the eighth, where signoff keeps two runs going at a time, so its
-minutes include time spent waiting for a core. The goals are those that a
-bench must meet so that the CI stays within its time, and each one missed
-stands in `signoff/pending`.
+cores with one run a core and signoff/gainstage.toml on the eighth, where
+signoff keeps two runs going at a time; with every core busy for most of the
+run, a run's minutes are longer than on an idle machine (path_cosim took 16.5
+minutes at tt in a `signoff sim` of the same deck with two other runs beside
+it, path about 43 by a cut, entry 38). The goals are those that a bench must
+meet so that the CI stays within its time, and each one missed stands in
+`signoff/pending`.
 
 | Bench | Runs | Minutes in all | Least and most a run | Goal a run |
 |---|---|---|---|---|
-| path (tt, transistor logic) | 1 | 33.9 | 33.9 | 15 (path_cosim, not built) |
-| monitor | 2 | 57.4 | 28.7 and 28.7 | 25 |
-| model | 5 | 44.6 | 7.5 to 11.4 | 6 |
-| gainstage (dapra.toml, corners and 20 samples) | 25 | 36.4 | 1.33 to 1.72 | 2.5 |
-| gainstage (gainstage.toml) | 5 | 12.8 | 1.44 to 3.06 | 2.5 |
-| thresholds | 10 | 31.8 | 2.25 to 4.42 | |
-| clkgen | 5 | 15.0 | 2.55 to 3.76 | |
-| track | 10 | 11.2 | 0.57 to 1.72 | |
-| loop | 10 | 4.6 | 0.31 to 0.65 | |
-| flashcomp | 20 | 3.1 | 0.14 to 0.18 | |
-| logic, flow, sarcomp, startup, mantissa, ota, reset | 48 | 5.6 | at most 1.55 | 3 for mantissa and startup, which faults rerun |
+| path (tt, every cell on transistors, SAR guards) | 1 | 53.0 | 53.0 | |
+| path_cosim (logic in Icarus) | 5 | 94.8 | 18.1 to 20.2 | 15 |
+| monitor | 2 | 70.4 | 35.2 and 35.2 | 25 |
+| model | 5 | 61.8 | 9.3 to 17.0 | 6 |
+| gainstage (dapra.toml, corners and 20 samples) | 25 | 49.2 | 1.35 to 2.62 | 2.5 |
+| gainstage (gainstage.toml) | 5 | 16.8 | 2.08 to 4.10 | 2.5 |
+| thresholds | 10 | 39.9 | 3.20 to 6.35 | |
+| clkgen | 5 | 21.7 | 3.97 to 4.85 | |
+| track | 10 | 15.1 | 0.58 to 2.54 | |
+| loop | 10 | 5.0 | 0.37 to 0.70 | |
+| flashcomp | 20 | 4.1 | 0.16 to 0.24 | |
+| logic, flow, sarcomp, startup, mantissa, ota, reset | 48 | 6.2 | at most 1.62 | 3 for mantissa and startup, which faults rerun |
 
-The whole `.ci/run` took 38.9 minutes of wall time on eight cores. Of that,
-signoff/dapra.toml took 36.9 minutes for its rows and 1.8 for its three
-planted faults, and signoff/gainstage.toml, beside it, 4.2 minutes for DRC,
-7.1 for its rows and 7.9 for the layout fault. The benches above add up to
-about 256 minutes, and with DRC, LVS and the fault reruns the whole run is
-about 270 CPU minutes, so a machine with two cores would need more than two
-hours. `make` alone takes about 35 minutes, nearly all of it the path run at
-tt on one core.
-
-A second `.ci/run`, of commit ade81db on the same machine, printed every
-figure of both configurations the same and took 49.9 minutes. Each of its
-runs was slower than in the table above, by about 20 % for path (40.6
-minutes) and monitor (34.6 and 35.0) and up to 60 % for the model bench
-(10.5 to 18.0), and its gainstage runs of signoff/dapra.toml took 1.66 to
-2.38 minutes.
+The whole `.ci/run` of c736281 took 65 minutes of wall time on eight cores,
+signoff/dapra.toml 63.1 minutes for its rows (path at tt bounds it) and 2.0
+for its three planted faults, and signoff/gainstage.toml, beside it, 9.6
+minutes for its rows and 11.3 for the layout fault. The benches above add
+up to about 440 minutes, so a machine with four cores would need about two
+hours.
 
 ## 6. Layout of the repository
 

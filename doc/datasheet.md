@@ -90,7 +90,11 @@ on the tree of commit dacb4a6, whose logic has the SPEED synchroniser; those
 marked (b) by `signoff run signoff/dapra.toml` in the `.ci/run` of commit
 05ef4ba, before it; those marked (c) by `signoff run signoff/dapra.toml` in
 the `.ci/run` of commit 7b9b2b2, whose logic drives every analog net through
-a kit buffer; unmarked transistor figures come from the run of 05ef4ba.
+a kit buffer; those marked (d) by `signoff run signoff/dapra.toml` in the
+`.ci/run` of commit c736281, whose whole-converter decks bound the solver's
+step through every SAR decision; (e) marks a run of path_cosim, the logic
+co-simulated in Icarus; unmarked transistor figures come from the run of
+05ef4ba.
 The model figures were
 printed by `signoff sim signoff/dapra.toml model --corner CORNER` at each
 corner on the sources of the commit that added the model, before its CI run.
@@ -102,8 +106,8 @@ The table below gives the rows of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 (c) | not built | not built | not built | not built | ext |
-| Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (c) | not built | not built | not built | not built | ext |
+| Decoded error, DC inputs 5 mV from each boundary, 500 kS/s | at most 2 LSB | 0 (d) | 0 (d, e) | 1 (d, e) | 0 (d, e) | 0 (d, e) | ext |
+| Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (d) | 4.5 (d, e) | 4.5 (d, e) | 4.5 (d, e) | 4.5 (d, e) | ext |
 | Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 (c) | | | | | ext |
 | Power at 500 kS/s | at most 0.85 mW | 0.332 mW (c) | | | 0.360 mW (a) | | ext |
 | Power at 100 kS/s | at most 0.36 mW | 0.102 mW (c) | | | | | ext |
@@ -120,14 +124,18 @@ The table below gives the rows of the specification.
 | Gain-step agreement, model against transistors | at most 0.1 pp | 0.046 pp | | | | | model and ext |
 
 Empty cells are corners that the row does not name, or figures that the run
-printed only as the worst corner. At the corners other than tt the two path
-rows read the bench path_cosim, in which the logic runs as its synthesised
-netlist in Icarus. Its deck is written but is not yet a bench (doc/failures.md,
-entry 37), and both rows stand in `signoff/pending`. Before the rows moved, the transistor path read +245 mV at
+printed only as the worst corner. At every corner the two path rows read
+the bench path_cosim, in which the analog blocks run on transistors and the
+logic as its synthesised netlist in Icarus, with its output buffers and the
+gates that receive FLASH and CMP kept as transistors; at tt they also read
+path, every cell on transistors, which gave the same twelve words. At ss_hot
+four mantissas read one LSB nearer zero than ideal (-120, -57.5, 57.5 and 120 mV). Before the rows
+moved to path_cosim, the transistor path read +245 mV at
 ff_cold as M = 108 for 100 in a `signoff sim` run of dacb4a6's tree: a step
 of the solver flipped the flip-flop of BP2 while the SAR comparator
 regenerated, with no input of the flip-flop moving (doc/failures.md, entry
-33). The DNL is limited by the ramp's step of 1/64 LSB at gain 8, so it reads
+33); both decks now bound the step through every SAR decision (entry
+38). The DNL is limited by the ramp's step of 1/64 LSB at gain 8, so it reads
 the same at every corner, and the mantissa bench, which runs the model's SAR
 alone on the corner's CDAC and comparator, reads what the model reads.
 
@@ -198,10 +206,13 @@ the sources of commit 7b9b2b2, and again by signoff in its `.ci/run`.
 | Worst setup slack, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 4.010 ns (RST_N recovery, slow) | `make flow` |
 | Worst hold slack, same corners | 0.166 ns (SPEED synchroniser, fast) | `make flow` |
 
-FLASH and CMP are constrained with the delays that a shortened copy of the
-whole-converter deck showed from the clock pin (extracted gain stage): FLASH
-settles 3.61 to 6.31 ns after the rising clock edge and CMP 56.0 to 65.4 ns
-after it, at tt and ss_cold (`flow/constraint.sdc`).
+FLASH and CMP are constrained with input delays that hold the arrivals which
+path_cosim measured from the rising clock edge at every corner in the `.ci/run`
+of c736281 (extracted gain stage): FLASH settles 3.85 (ff_cold) to 8.22 ns
+(ss_hot) after it, bounded by 3 and 10 ns, and CMP 54.7 (ff_cold) to 71.9 ns
+(ss_hot), bounded by 52 and 80 ns (`flow/constraint.sdc`). The least time from
+a comparator decision to the buffered clock edge that takes it is 28.9 ns
+(SAR comparator, ss_hot; row capture_margin).
 
 ## 9. Behaviour at the edges
 
@@ -253,8 +264,7 @@ extracted at every corner. The picture is drawn by `make layout_png`.
 ## 12. Open items
 
 The items below are not met and stand in `signoff/pending` with their
-figures: path_error and path_monotonic at every corner, whose bench
-path_cosim is not built yet, track_lag at ss_cold (5.56 ns) and ss_hot
+figures: track_lag at ss_cold (5.56 ns) and ss_hot
 (5.37 ns) against 5 ns after three recorded attempts, the two crossings cases
 (OTA gain at ff, 125 C and 1.71 V, and track lag at ff, 125 C, 1.89 V with
 capacitors high), the stretch dynamic range at ff_hot, the CPU time of the

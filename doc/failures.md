@@ -715,6 +715,25 @@ latches and the kit gates. A copy of the tt run folder cut to 6.3 us took
 (-7.5 %, the same word); that is not enough to reach the goal of 15 minutes,
 so the guards stay as in path, and path_cpu_time stays in signoff/pending.
 
+**Whole runs in CI.** In the `.ci/run` of c736281 (fresh clone, eight
+cores, extracted gain stage) path_cosim printed no ngspice error at any
+corner and read all twelve words ideal at tt, ss_cold, ff_cold and ff_hot;
+at ss_hot four mantissas read one LSB nearer zero (path_error 1 LSB, least
+step 4.5 LSB at every corner). +245 mV read M = 100 at ff_cold. The least
+capture margin was 28.9 ns (SAR, ss_hot), and each run took 18.1 to 20.2
+minutes with every core busy. path at tt, with the SAR guards, read the same
+twelve words as path_cosim at tt in 53.0 minutes. The run failed one row,
+sdc_input_delay_margin at ss_hot (entry 39).
+
+**Second solver setting.** `make repro REPRO_RUN=<the clone of c736281>/build/signoff/dapra/spec`
+reran path_cosim at the five corners and path at tt in a copy of the tree of
+04e2d73 (the same decks, .vvp file and netlists) with the SAR decision guards
+every 0.25 ns in place of 0.5. path_cosim gave the same twelve words as in
+the `.ci/run` at every corner, in 21.7 to 23.3 minutes of wall time a run
+(86,002 to 87,967 time points, against 61,132 to 63,353), and its capture
+margins and arrivals moved by at most 0.4 ns. The rerun of path at tt under that
+setting had not finished when this was written.
+
 ## 39. The constraint's FLASH bound missed at ss_hot
 
 In the `.ci/run` of c736281 the row sdc_input_delay_margin read -0.22 ns at
