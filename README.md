@@ -135,8 +135,9 @@ the solver's step through every SAR decision window and at both clock edges
 (doc/failures.md, entry 38). That run failed one row, sdc_input_delay_margin
 at ss_hot (FLASH at 8.22 ns against the constraint's 8.0), mended in the
 constraint (entry 39). `make repro` reruns path_cosim at every corner and path
-at tt with the SAR guards twice as dense and compares the words; its result is
-in doc/failures.md, entry 38. Before the rows moved to path_cosim, the
+at tt with the SAR guards twice as dense and compares the words: run against
+the `.ci/run` of c736281, every word was the same at every corner, and path
+and path_cosim agreed at tt under both settings (doc/failures.md, entry 38). Before the rows moved to path_cosim, the
 transistor path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The monitor words have not been run under a
 second solver setting. `doc/datasheet.md` gives every corner.

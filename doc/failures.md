@@ -731,8 +731,11 @@ reran path_cosim at the five corners and path at tt in a copy of the tree of
 every 0.25 ns in place of 0.5. path_cosim gave the same twelve words as in
 the `.ci/run` at every corner, in 21.7 to 23.3 minutes of wall time a run
 (86,002 to 87,967 time points, against 61,132 to 63,353), and its capture
-margins and arrivals moved by at most 0.4 ns. The rerun of path at tt under that
-setting had not finished when this was written.
+margins and arrivals moved by at most 0.4 ns. path at tt gave the same twelve
+words too (65.7 minutes of wall time, 86,147 time points against 61,073, the
+machine shared with the other runs and a `.ci/run`), so path and path_cosim
+agree at tt under both settings. `dapra.repro` wrote "All agree." in
+build/repro/repro.md, eight comparisons of eight, and exited 0.
 
 ## 39. The constraint's FLASH bound missed at ss_hot
 
