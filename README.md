@@ -241,7 +241,11 @@ signoff/dapra.toml 63.1 minutes for its rows (path at tt bounds it) and 2.0
 for its three planted faults, and signoff/gainstage.toml, beside it, 9.6
 minutes for its rows and 11.3 for the layout fault. The benches above add
 up to about 440 minutes, so a machine with four cores would need about two
-hours.
+hours. The `.ci/run` of 7f793e1, with the constraint mended, exited 0 in 62.7
+minutes (signoff/dapra.toml SIGNOFF OPEN, failing only track_lag, which is in
+`signoff/pending`; signoff/gainstage.toml SIGNOFF PASS), with the same
+whole-converter words; its path_cosim runs took 20.9 to 21.9 minutes while
+the `make repro` run of path shared the machine.
 
 ## 6. Layout of the repository
 
