@@ -63,8 +63,8 @@ repro: rtl gds
 	git ls-files -z | rsync -a --from0 --files-from=- . $(REPRO_TREE)
 	cp -r build/cosim build/gds build/dapra_ctrl.spice $(REPRO_TREE)/build/
 	$(PYTHON) benches/sar_guards.py 0.25 $(REPRO_TREE)/benches/sar_guards.inc
-	# twice the guards take longer: the copy's whole-converter runs may take 120 minutes
-	sed -i 's/^minutes = \(75\|45\)$$/minutes = 120/' $(REPRO_TREE)/signoff/dapra.toml
+	# twice the guards take longer: every bench of the copy may take 120 minutes
+	sed -i 's/^minutes *= *[0-9]*$$/minutes = 120/' $(REPRO_TREE)/signoff/dapra.toml
 	@cd $(REPRO_TREE) && { \
 	  $(SIGNOFF) sim -j 5 signoff/dapra.toml path_cosim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot > ../cosim.log 2>&1 & \
 	  $(SIGNOFF) sim signoff/dapra.toml path --corner tt > ../path.log 2>&1 & \

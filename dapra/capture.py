@@ -14,7 +14,8 @@ next falling CLKL edge. The margin is that edge less the decision.
 
 Arrivals are measured as flow/constraint.sdc states its input delays: from the
 rising CLK edge at the converter's pin to FLASHk or CMP within 10 % of its
-rail, for every decision that changed it.
+rail, for every change that swung through half the supply. Decisions and
+arrivals count from the sampling edge of frame 0, the first after reset.
 """
 
 import re
@@ -56,7 +57,7 @@ def settled(time, signal, vdd):
             later = reached[reached >= when]
             if len(later):
                 times.append(later[0])
-    return np.sort(np.array(times))
+    return np.unique(np.array(times))            # sorted, each settling once
 
 
 def decision_margins(time, set_p, set_n, output, clk_pin, clkl, vdd, fire, capture, start):

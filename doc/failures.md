@@ -699,7 +699,7 @@ them.
 
 **SAR guards in path.** path now includes benches/sar_guards.inc, like
 path_cosim. A copy of `signoff sim signoff/dapra.toml path --corner tt`'s run
-folder cut to 6.3 us (reset, frame 0 and one word) took 560.2 CPU s with the
+folder on the same tree (extracted gain stage), cut to 6.3 us (reset, frame 0 and one word) took 560.2 CPU s with the
 guards and 460.5 without (+22 %; 9,523 time points after 2.1 us against
 5,930), and both read the same word (971). The whole run should take about
 43 minutes at tt (33.9 in the `.ci/run` of 7b9b2b2); path's `minutes` key is
@@ -710,7 +710,9 @@ finding 26).
 
 **path_cosim's CPU time.** Every flip-flop of dapra_ctrl runs in Icarus in
 path_cosim, so its clock-edge guards guard only the analog blocks' own
-latches and the kit gates. A copy of the tt run folder cut to 6.3 us took
+latches and the kit gates. A copy of the run folder of `signoff sim
+signoff/dapra.toml path_cosim --corner tt` on the tree committed as c736281
+(extracted gain stage), cut to 6.3 us, took
 198.3 CPU s with the guards every 0.2 ns and 183.5 s with them every 0.4 ns
 (-7.5 %, the same word); that is not enough to reach the goal of 15 minutes,
 so the guards stay as in path, and path_cpu_time stays in signoff/pending.
