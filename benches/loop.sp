@@ -1,6 +1,12 @@
+Dapra loop bench: differential and common-mode loop gain of the gain stage
 * ==============================================================================
 * loop.sp  Differential and common-mode loop gain of the gain stage
 * ==============================================================================
+* Run by dapra/loop_bench.py, which writes gain_stage_cut: the netlist's
+* gain_stage with the gates of the OTA's input pair on GATEP and GATEN and the
+* gates of its CMC sinks on GATEC, and SUMP, SUMN and CMC brought out.
+
+.include $ROOT/cells/flash.spice
 
 * ---- supplies, references and phases --------------------------------------------
 * Each source carries a DC value for the operating points of the AC runs and a PWL
@@ -19,6 +25,9 @@ VCMS  vcmi  0     {vcm}
 RRP   vrpi  vrefp 10
 RRN   vrni  vrefn 10
 RCM   vcmi  vcm   10
+XCDRP vrefp 0     sky130_fd_pr__cap_mim_m3_1 W=50 L=100
+XCDRN vrefn 0     sky130_fd_pr__cap_mim_m3_1 W=50 L=100
+XCDCM vcm   0     sky130_fd_pr__cap_mim_m3_1 W=50 L=100
 VPE   ph1ed 0     dc {vdd} pwl(0 0 1u {vdd} {ttrk} {vdd} {ttrk+1n} 0)
 VP1   ph1d  0     dc {vdd} pwl(0 0 1u {vdd} {ttrk+2n} {vdd} {ttrk+3n} 0)
 VP2   ph2d  0     dc 0 pwl(0 0 {ttrk+100n} 0 {ttrk+101n} {vdd})
@@ -29,25 +38,34 @@ RP1   ph1d  ph1   50
 RP2   ph2d  ph2   50
 RSRS  sarsd sars  50
 RFB   fbd   fb    50
+RFCK  0     fclk  50
+RSCK  0     sclk  50
 
 * ---- input at VCM from 1 kOhm per leg -----------------------------------------------
 RINP  vcm   vinp  1k
 RINN  vcm   vinn  1k
 
-* ---- blocks, both loops broken at the OTA -------------------------------------------
+* ---- blocks, both loops broken inside the gain stage ----------------------------------
+* The flash waits in reset on the input pins and the SAR comparator on the CDAC.
 XBIAS vdd 0 spd vbn vbnc vbp vbpc vbcm bias
-XOTA  vdd 0 bn bp outp outn bc vbn vbnc vbp vbpc ota_fc
-XCORE vdd 0 vinp vinn sump sumn outp outn vcm cmc vbcm vbnc vbp vbpc ph1e ph1 ph2 fb fb fb gs_core
+XGAIN vdd 0 vinp vinn outp outn vcm vbn vbnc vbp vbpc vbcm ph1e ph1 ph2 fb fb fb
++     sump sumn cmc bp bn bc gain_stage_cut
 XDAC  vdd 0 outp outn topp topn vrefp vrefn vcm sars
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
++     0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
+XCMP  vdd 0 topp topn sclk cmp cmpb sar_comp
+XFL   vdd 0 vinp vinn vrefp vrefn fclk f0 f1 f2 f3 f4 f5 flash
 
-* ---- wiring of the drawn stage, bench only ---------------------------------------
-* The loop is broken between ota_fc and gs_core, so their schematics run here.
-* These loads are the extracted gain_stage's capacitance to VSS, the larger side.
-CwSP  sump  0     130f
-CwSN  sumn  0     130f
-CwOP  outp  0     270f
-CwON  outn  0     270f
+* ---- top-level routes, as in the converter -----------------------------------------
+CwGP  outp  0 15f
+CwGN  outn  0 15f
+CwTP  topp  0 5f
+CwTN  topn  0 5f
+CwFK  fclk  0 20f
+CwSR  sars  0 20f
+CwSK  sclk  0 10f
+CwPE  ph1e  0 20f
+CwP1  ph1   0 20f
+CwP2  ph2   0 20f
 
 * voltage and current injection for the two runs of Middlebrook's method
 VBRP  bp    sump  dc 0 ac 0
@@ -79,6 +97,8 @@ LHC   hc1   hc    1e9
 * later plots can read and write it.
 let pm_min = 1000
 let cmpm_min = 1000
+let pm_state = vector(2)
+let cmpm_state = vector(2)
 let cmoff_max = 0
 let sat_min = 1000
 let supply = 0
@@ -116,7 +136,7 @@ let a_low = 0
 let margin = vector(11)
 
 * ---- settle by transient ------------------------------------------------------------
-tran 1n $&tend_s
+tran 1n $&tend_s 0 5n
 let npts = length(v(outp))
 let supply = v(vdd)[npts-1]
 meas tran t_op find v(outp) at = $&trk_at
@@ -208,18 +228,8 @@ foreach state 0 1
     let cmoff_max = off
   end
 
-  * saturation of every OTA device at that point
-  let margin[0] = (@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  let margin[1] = (@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
-  let margin[2] = (abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let margin[3] = (abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let margin[4] = (@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[5] = (abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let margin[6] = (abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-  let margin[7] = (@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[8] = (@m.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[9] = (@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-  let margin[10] = (@m.xota.xm11.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  * saturation of every OTA device at that point, one finger of each
+* @saturation
   let least = vecmin(margin)
   echo "state $state: VDS - VDSAT of M1 to M11 in mV"
   print margin
@@ -231,7 +241,7 @@ foreach state 0 1
   alter @VBRP[acmag] = 0.5
   alter @VBRN[acmag] = 0.5
   alter @VBRN[acphase] = 180
-  ac dec 20 1k 1g
+  ac dec 100 1k 1g
   set vplot = $curplot
   let tv = -(v(sump) - v(sumn)) / (v(bp) - v(bn))
   alter @VBRP[acmag] = 0
@@ -239,7 +249,7 @@ foreach state 0 1
   alter @IINP[acmag] = 0.5
   alter @IINN[acmag] = 0.5
   alter @IINN[acphase] = 180
-  ac dec 20 1k 1g
+  ac dec 100 1k 1g
   let iy = i(VBRP) - i(VBRN)
   let ti = iy / (1 - iy)
   let tdm = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
@@ -252,18 +262,19 @@ foreach state 0 1
   meas ac ph_dm find ph at = fu_dm
   let pm = 180 + ph_dm
   echo "state $state: differential loop $&a_low dB at 1 kHz, unity gain $&fu_dm Hz, margin $&pm deg"
+  let pm_state[$state] = pm
   if pm < pm_min
     let pm_min = pm
   end
 
   * common-mode loop
   alter @VBRC[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 100 1k 1g
   set vplot = $curplot
   let tv = -v(cmc) / v(bc)
   alter @VBRC[acmag] = 0
   alter @IINC[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 100 1k 1g
   let iy = i(VBRC)
   let ti = iy / (1 - iy)
   let tcm = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
@@ -275,6 +286,7 @@ foreach state 0 1
   meas ac ph_cm find phc at = fu_cm
   let cmpm = 180 + ph_cm
   echo "state $state: common-mode loop $&a_low dB at 1 kHz, unity gain $&fu_cm Hz, margin $&cmpm deg"
+  let cmpm_state[$state] = cmpm
   if cmpm < cmpm_min
     let cmpm_min = cmpm
   end
@@ -285,6 +297,14 @@ end
 let pm_raw = pm_min
 let cmpm_raw = cmpm_min
 echo "pm_raw_deg = $&pm_raw"
+let pm_track = pm_state[0]
+let pm_amplify = pm_state[1]
+let cmpm_track = cmpm_state[0]
+let cmpm_amplify = cmpm_state[1]
+echo "pm_track_deg = $&pm_track"
+echo "pm_amplify_deg = $&pm_amplify"
+echo "cm_pm_track_deg = $&cmpm_track"
+echo "cm_pm_amplify_deg = $&cmpm_amplify"
 echo "cm_pm_raw_deg = $&cmpm_raw"
 if cmoff_max > 20
   echo "output common mode more than 20 mV from VCM: margins void"
