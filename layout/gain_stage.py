@@ -484,8 +484,14 @@ def main(path):
                 ("p", ["XM6", "XM7"]), ("p", ["XM3:4", "XM4:4", "XM4:4", "XM3:4"]),
                 ("p", ["XM3:4", "XM4:4", "XM4:4", "XM3:4"])]
     placed = {name.partition(":")[0] for _, names in ota_rows for name in names} | {"XM1", "XM2"}
-    lower_n = [n for n in DEVICES if n not in placed and DEVICES[n][0][0] == "n"]
-    lower_p = [n for n in DEVICES if n not in placed and DEVICES[n][0][0] == "p"]
+    # The track-state loop's replica ends both lower rows, so RF and CMX can
+    # join the two rows by a short trunk of their own beside it: on the spine
+    # their wiring set a pole near the loop's crossover.
+    replica = ["XMT", "XMAP", "XMAN", "XMB", "XMDX", "XMNX", "XSCX", "XMRC", "XMR3"]
+    lower_n = [n for n in DEVICES if n not in placed and n not in replica and DEVICES[n][0][0] == "n"]
+    lower_p = [n for n in DEVICES if n not in placed and n not in replica and DEVICES[n][0][0] == "p"]
+    lower_n += [n for n in replica if DEVICES[n][0][0] == "n"]
+    lower_p += [n for n in replica if DEVICES[n][0][0] == "p"]
     shielded = ("VSS", "SUMP", "VSS", "SUMN", "VSS")
 
     channels, y = [], 0.0
@@ -494,6 +500,9 @@ def main(path):
         channel = Channel(pins)
         y = channel.place(box[3] + 0.3) + 0.3
         channels.append(channel)
+
+    edge = max(x for channel in channels for _, x, _ in channel.pins)
+    local = {"RF": edge + 2.0, "CMX": edge + 3.2}
 
     # bottom-plate channel, then the array and the OTA beside it
     array_pins, bus, array_box = [], None, None
@@ -523,16 +532,16 @@ def main(path):
         for net in set(channel.order):
             count[net] = count.get(net, 0) + 1
     # Quiet nets run between grounded trunks, away from the phases and bottom plates.
-    wanted = sorted(net for net in count if net not in mini and net != SHIELD and (count[net] > 1 or net in PORTS))
+    wanted = sorted(net for net in count if net not in mini | local and net != SHIELD and (count[net] > 1 or net in PORTS))
     trunks = [net for net in wanted if net not in QUIET]
     trunks += [item for net in wanted if net in QUIET for item in (SHIELD, net)] + [SHIELD]
     places = {}
     for i, net in enumerate(trunks):
         places.setdefault(net, []).append(right + i * TRUNK)
-    reach = {net: max(xs) for net, xs in places.items()} | mini
+    reach = {net: max(xs) for net, xs in places.items()} | mini | local
     for channel in channels:
         channel.draw(reach)
-    for net, xs in places.items():
+    for net, xs in (places | {net: [x] for net, x in local.items()}).items():
         ys = [y for c in channels for y in c.track_y.get(net, [])]
         for x in xs:
             rect(M2, x - 0.2, min(ys) - 0.3, x + 0.2, max(ys) + 0.3)
