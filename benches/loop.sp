@@ -136,6 +136,8 @@ let a_low = 0
 let margin = vector(11)
 
 * ---- settle by transient ------------------------------------------------------------
+* A 5 ns step limit: the transient only sets the operating points, and it gave
+* the same margins as 1 ns at ff_cold in half the time.
 tran 1n $&tend_s 0 5n
 let npts = length(v(outp))
 let supply = v(vdd)[npts-1]

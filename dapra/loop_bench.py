@@ -110,8 +110,8 @@ def cut_hierarchical(body: list[str], netlist: str) -> tuple[list[str], dict[str
     for line in body:
         words = line.split()
         if words[0].lower().startswith("x") and words[-1].lower() == "ota_fc":
-            pins = ["INP", "INN", "CMC"]
-            for pin, index in zip(pins, (3, 4, 7)):
+            # INP, INN and CMC are ota_fc's third, fourth and seventh pins
+            for index in (3, 4, 7):
                 words[index] = CUTS[words[index].lower()]
             line = " ".join(words)
             instance = words[0].lower()

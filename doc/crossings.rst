@@ -50,12 +50,11 @@ shortest bench at each crossing without mismatch samples.
 
 Each figure below was printed by
 ``signoff sim design/crossings.toml BENCH --corner CROSSING --samples 0`` on
-the revision that drew the gain stage. The gain stage is the extracted layout
-in the track, gainstage and thresholds benches and the schematic elsewhere.
-The loop bench breaks the loop between ota_fc and gs_core, so it runs their
-schematics with the extracted wiring capacitance added as bench loads. The
-other blocks are schematics with junction areas and estimated wire loads. A
-figure that lies on a project row is judged against that row's limit, and the
+the revision that drew the gain stage, except the loop rows, which are from
+that command on cf4570f. The gain stage is the extracted layout in the track,
+gainstage, thresholds and loop benches, and the loop bench cuts the loops at
+the OTA's gates inside a copy of it. The other blocks are schematics with
+junction areas and estimated wire loads. A figure that lies on a project row is judged against that row's limit, and the
 worst value over the row's ``at`` settings is given. The table lists the
 results in the order ff_hot_lowv, ss_cold_highv, ss_cold_rclow, ff_hot_rchigh.
 
@@ -84,25 +83,25 @@ results in the order ff_hot_lowv, ss_cold_highv, ss_cold_rclow, ff_hot_rchigh.
    * - gain stage
      - loop
      - ota_pm_gain1, both speeds (deg)
-     - 65.2, 60.7, 56.0, 69.7
+     - 61.55, 68.50, 51.35, 70.14
      - at least 55
-     - met
+     - missed at ss_cold_rclow, in ``signoff/pending``
    * - gain stage
      - loop
      - cmfb_pm, both speeds (deg)
-     - 67.2, 64.9, 58.7, 72.2
+     - 60.03, 62.65, 58.14, 65.29
      - at least 55
      - met
    * - gain stage
      - loop
      - loop_cm_offset (mV)
-     - 7.65, 1.81, 4.26, 7.62
+     - 2.80, 6.94, 7.43, 2.66
      - at most 20
      - met
    * - gain stage
      - loop
      - loop_saturation (mV)
-     - 53.4, 48.0, 58.4, 42.1
+     - 59.6, 39.9, 49.9, 48.2
      - at least 0
      - met
    * - gain stage
@@ -195,12 +194,20 @@ value is read from the same run's output.
 3. Misses
 =========
 
-Two rows miss at a crossing and stand in ``signoff/pending``. ota_a0 falls to
-72.8 dB at ff_hot_lowv, the hot corner at the low supply. Its cause has not
+Three rows miss at a crossing and stand in ``signoff/pending``. ota_a0 falls
+to 72.8 dB at ff_hot_lowv, the hot corner at the low supply. Its cause has not
 been analysed yet. track_lag reads 5.52 ns at ff_hot_rchigh, where the
 capacitors are at their high corner. Most of the lag is the array capacitance
 over the input pair's transconductance, and a pair 1.5 times wider gave
 4.66 ns at ss_cold in a trial run on the schematic, which was not adopted.
 ota_a0 holds at the five corners of the limits file. track_lag also misses at
 ss_cold and ss_hot in the CI run with the gain stage extracted (5.56 and
-5.37 ns), and stands in the pending list under its own row.
+5.37 ns), and stands in the pending list under its own row. ota_pm_gain1
+reads 51.35 deg in the track state at ss_cold_rclow, at 500 kS/s, where the
+slow devices meet the low capacitors. The bench of the schematics with four
+bench loads read 56.0 deg there, and the stage drawn before cf4570f reads
+51.41 deg on the extracted bench, so the move of the replica does not set the
+miss (doc/failures.md, entry 40). Which part of what the former bench lacked
+(the drawn stage's wiring, the flash and SAR comparator loads, the reference
+decoupling) sets it has not been analysed. The row holds at the five corners of the
+limits file.

@@ -15,9 +15,10 @@ failing case, its severity, the fix that the plan took (or the reason for none)
 and the test or run that covers it. A run named here is a bench of
 ``signoff/dapra.toml``; a part that is not built yet is named, and its row or
 item stands in ``signoff/pending`` until it is. Since the gain stage was drawn,
-every bench that instantiates gain_stage (path, monitor, gainstage, track and
-thresholds) simulates its extracted layout, and so do the rows that they
-print. The ota and loop benches run the schematics of ota_fc and gs_core.
+every bench that instantiates gain_stage (path, monitor, gainstage, track,
+thresholds and loop) simulates its extracted layout, and so do the rows that
+they print. The loop bench cuts the loops at the OTA's gates inside a copy of
+the extracted netlist. The ota bench runs the schematic of ota_fc.
 
 2. First review
 ===============
@@ -423,3 +424,25 @@ as their parts are built, and the rows that they guard stand in
        (doc/failures.md, entries 35 and 36).
      - The wall time of the ``.ci/run`` of 7b9b2b2 (38.9 minutes on
        eight cores), recorded in the README (Section 5).
+
+6. Findings of later runs
+=========================
+
+The table below lists a fault that a later run of the drawn stage found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop bench ran schematics and missed the replica's wiring:
+       cmfb_pm read 54.36 deg extracted at ff_cold, 500 kS/s.
+     - moderate
+     - Loops cut at the OTA's gates in the extracted stage; shorter RF and
+       CMX routes (doc/failures.md, entry 40).
+     - cmfb_pm, ota_pm_gain1.

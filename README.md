@@ -87,16 +87,16 @@ The synthesised netlist holds 182 cells and 1,983 transistors, of which the
 ## 3. Results
 
 The figures below were printed by `signoff run signoff/dapra.toml` in the
-`.ci/run` of commit 7b9b2b2, in a fresh clone (report in
+`.ci/run` of commit cd892da, in a fresh clone (report in
 `build/signoff/dapra/`), at tt and at the corners ss_cold, ss_hot, ff_cold and
 ff_hot. That run ended in SIGNOFF OPEN, with every failing item on
 `signoff/pending`. Mismatch figures are from 20 fixed-seed samples at tt.
 Every bench that instantiates gain_stage (path, monitor, gainstage, track,
-thresholds and the model's stage transient) simulated its extracted layout,
-and those figures are marked (ext). The ota and loop benches ran the
-schematics of ota_fc and gs_core, the loop bench with the extracted wiring
-capacitance as bench loads, and every other block is a schematic with
-junction areas and estimated wire loads (sch). The first table gives the rows
+thresholds, loop and the model's stage transient) simulated its extracted
+layout, and those figures are marked (ext). The loop bench cuts the loops at
+the OTA's gates inside a copy of the extracted netlist (`dapra/loop_bench.py`).
+The ota bench ran the schematic of ota_fc, and every other block is a schematic with junction areas
+and estimated wire loads (sch). The first table gives the rows
 of the specification, with their status as `signoff/pending` gives it.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -106,16 +106,16 @@ of the specification, with their status as `signoff/pending` gives it.
 | path_error, path_monotonic: the same with the logic co-simulated, every corner (ext) | at most 2 LSB, at least 0 LSB | 0 LSB, 4.5 LSB | 1 LSB (ss_hot), 4.5 LSB | met |
 | monitor_tt_error: worst decoded error, 100 kS/s (ext) | at most 2 LSB | 1 LSB | tt only | met |
 | power_500k (ext) | at most 0.85 mW | 0.332 mW | tt only | met |
-| power_100k (ext) | at most 0.36 mW | 0.102 mW | tt only | met |
+| power_100k (ext) | at most 0.36 mW | 0.101 mW | tt only | met |
 | gain_ratio_error (ext) | at most 0.5 % | 0.109 % | 0.129 % (ff_hot) | met |
-| gain_ratio_error_mismatch (ext) | at most 0.5 % | 0.137 % (worst of 20) | tt only | met |
-| ota_pm_gain1, both speeds (sch) | at least 55 deg | 64.5 deg | 60.9 deg (ss_cold) | met |
-| cmfb_pm, both speeds (sch) | at least 55 deg | 66.8 deg | 62.3 deg (ss_cold) | met |
+| gain_ratio_error_mismatch (ext) | at most 0.5 % | 0.135 % (worst of 20) | tt only | met |
+| ota_pm_gain1, both speeds (ext) | at least 55 deg | 64.96 deg | 62.23 deg (ss_cold) | met |
+| cmfb_pm, both speeds (ext) | at least 55 deg | 60.38 deg | 57.73 deg (ff_cold) | met |
 | bias_startup, both ramps (sch) | at most 10 us | 0 us | 0 us | met |
 | model_dnl (model, mantissa bench) | at most 0.5 LSB | 0.047 LSB | 0.047 LSB (every corner) | met |
 | model_sndr (model) | at least 45 dB | 47.7 dB | 47.7 dB (ff_hot) | met |
 | model_dr (model) | at least 62 dB | 65.1 dB | 64.5 dB (ff_hot) | met |
-| model_agreement (model and ext) | at most 0.1 pp | 0.046 pp | tt only | met |
+| model_agreement (model and ext) | at most 0.1 pp | 0.045 pp | tt only | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | tt only | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (OpenROAD) | 0, at least 0 ns | 0, 4.010 ns, 0.166 ns | slow and fast with 5 % derate | met |
 
@@ -151,10 +151,10 @@ The project's own rows are in the next table.
 | clkgen_ph1_after_ph2 (sch) | at least 2 ns | 5.22 ns | 3.45 ns (ff_cold) | met |
 | clkgen_fclk_skew (sch) | at most 0.3 ns | 0.176 ns | 0.243 ns (ss_hot) | met |
 | clkgen_sclk_after_sars (sch) | at least 0 ns | 49.97 ns | 49.87 ns (ss_hot) | met |
-| loop_cm_offset (sch) | at most 20 mV | 4.0 mV | 9.5 mV (ff_cold) | met |
-| loop_saturation (sch) | at least 0 mV | 46.6 mV | 40.5 mV (ff_cold) | met |
-| track_lag, 500 kS/s (ext) | at most 5 ns | 3.98 ns | 5.56 ns (ss_cold) | open after three attempts |
-| track_lag_monitor, 100 kS/s (ext) | at most 25 ns | 16.96 ns | 23.4 ns (ss_cold) | met |
+| loop_cm_offset (ext) | at most 20 mV | 4.6 mV | 7.2 mV (ss_cold) | met |
+| loop_saturation (ext) | at least 0 mV | 46.7 mV | 41.0 mV (ss_cold) | met |
+| track_lag, 500 kS/s (ext) | at most 5 ns | 3.97 ns | 5.56 ns (ss_cold) | open after three attempts |
+| track_lag_monitor, 100 kS/s (ext) | at most 25 ns | 16.97 ns | 23.4 ns (ss_cold) | met |
 | reset_cm_offset (ext) | at most 20 mV | 3.4 mV | 7.2 mV (ss_cold) | met |
 | flash_threshold_error, both speeds (ext) | at most 2 mV | 0.19 mV | 0.31 mV (ff_cold) | met |
 | flash_comp_offset_sigma (sch) | at most 1.8 mV | 1.67 mV | tt only | met |
@@ -170,8 +170,8 @@ logic_bench and the CDAC fault by model_dnl through the mantissa bench. The
 same CI run ran `signoff run signoff/gainstage.toml` side by side, which ended
 in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an
 LVS match, the ratio error 0.098 to 0.129 % extracted at the five corners,
-and the planted layout fault caught. The drawn cell is 329 by 283.5 um, and
-its extracted wiring adds 6.75 pF in all, with 78 fF (SUMP) and 130 fF (SUMN)
+and the planted layout fault caught. The drawn cell is 324.2 by 283.5 um, and
+its extracted wiring adds 6.61 pF in all, with 78 fF (SUMP) and 130 fF (SUMN)
 on the summing nodes.
 
 ## 4. Sign-off
@@ -210,7 +210,7 @@ curves (`dapra/curves.py`) from the last sign-off run. CI runs `.ci/run`,
 which installs what it uses and calls `make test`.
 
 The whole-converter runs are long. The table below gives the minutes of each
-bench in the `.ci/run` of c736281 in a fresh clone, as `python3 -m
+bench in the `.ci/run` of cd892da in a fresh clone, as `python3 -m
 dapra.runtimes build/signoff/dapra build/signoff/gainstage` read them from the
 run folders (first file written to last). signoff/dapra.toml ran on seven
 cores with one run a core and signoff/gainstage.toml on the eighth, where
@@ -223,29 +223,27 @@ meet so that the CI stays within its time, and each one missed stands in
 
 | Bench | Runs | Minutes in all | Least and most a run | Goal a run |
 |---|---|---|---|---|
-| path (tt, every cell on transistors, SAR guards) | 1 | 53.0 | 53.0 | |
-| path_cosim (logic in Icarus) | 5 | 94.8 | 18.1 to 20.2 | 15 |
-| monitor | 2 | 70.4 | 35.2 and 35.2 | 25 |
-| model | 5 | 61.8 | 9.3 to 17.0 | 6 |
-| gainstage (dapra.toml, corners and 20 samples) | 25 | 49.2 | 1.35 to 2.62 | 2.5 |
-| gainstage (gainstage.toml) | 5 | 16.8 | 2.08 to 4.10 | 2.5 |
-| thresholds | 10 | 39.9 | 3.20 to 6.35 | |
-| clkgen | 5 | 21.7 | 3.97 to 4.85 | |
-| track | 10 | 15.1 | 0.58 to 2.54 | |
-| loop | 10 | 5.0 | 0.37 to 0.70 | |
-| flashcomp | 20 | 4.1 | 0.16 to 0.24 | |
-| logic, flow, sarcomp, startup, mantissa, ota, reset | 48 | 6.2 | at most 1.62 | 3 for mantissa and startup, which faults rerun |
+| path (tt, every cell on transistors, SAR guards) | 1 | 55.2 | 55.2 | |
+| path_cosim (logic in Icarus) | 5 | 92.1 | 18.1 to 19.0 | 15 |
+| monitor | 2 | 73.6 | 36.0 and 37.6 | 25 |
+| model | 5 | 72.6 | 12.3 to 18.1 | 6 |
+| gainstage (dapra.toml, corners and 20 samples) | 25 | 48.8 | 1.58 to 2.33 | 2.5 |
+| gainstage (gainstage.toml) | 5 | 16.9 | 1.87 to 4.00 | 2.5 |
+| thresholds | 10 | 30.7 | 2.25 to 4.68 | |
+| clkgen | 5 | 21.4 | 3.89 to 4.91 | |
+| loop (extracted gain stage, flash and SAR comparator) | 10 | 15.0 | 0.93 to 2.20 | |
+| track | 10 | 13.8 | 0.78 to 2.29 | |
+| flashcomp | 20 | 3.6 | 0.14 to 0.23 | |
+| logic, flow, sarcomp, startup, mantissa, ota, reset | 48 | 7.5 | at most 2.08 | 3 for mantissa and startup, which faults rerun |
 
-The whole `.ci/run` of c736281 took 65 minutes of wall time on eight cores,
-signoff/dapra.toml 63.1 minutes for its rows (path at tt bounds it) and 2.0
-for its three planted faults, and signoff/gainstage.toml, beside it, 9.6
-minutes for its rows and 11.3 for the layout fault. The benches above add
-up to about 440 minutes, so a machine with four cores would need about two
-hours. The `.ci/run` of 7f793e1, with the constraint mended, exited 0 in 62.7
-minutes (signoff/dapra.toml SIGNOFF OPEN, failing only track_lag, which is in
-`signoff/pending`; signoff/gainstage.toml SIGNOFF PASS), with the same
-whole-converter words; its path_cosim runs took 20.9 to 21.9 minutes while
-the `make repro` run of path shared the machine.
+The whole `.ci/run` of cd892da took 66.4 minutes of wall time on eight cores,
+signoff/dapra.toml 64.2 minutes for its rows and 2.0 for its three planted
+faults, and signoff/gainstage.toml, beside it, 9.6 minutes for its rows and
+9.1 for the layout fault. The benches above add up to about 450 minutes, so a
+machine with four cores would need about two hours. The loop bench, which
+runs the extracted gain stage with the flash and the SAR comparator since
+cd892da, took 15.0 minutes in all against 5.0 for the bench of the schematics
+in the `.ci/run` of c736281, which took 65 minutes of wall time.
 
 ## 6. Layout of the repository
 

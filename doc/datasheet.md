@@ -92,7 +92,10 @@ marked (b) by `signoff run signoff/dapra.toml` in the `.ci/run` of commit
 the `.ci/run` of commit 7b9b2b2, whose logic drives every analog net through
 a kit buffer; those marked (d) by `signoff run signoff/dapra.toml` in the
 `.ci/run` of commit c736281, whose whole-converter decks bound the solver's
-step through every SAR decision; (e) marks a run of path_cosim, the logic
+step through every SAR decision; those marked (f) by `signoff run
+signoff/dapra.toml` in the `.ci/run` of commit cd892da, whose loop bench cuts
+the loops inside the extracted gain stage and whose drawn stage joins the
+replica's RF and CMX by short trunks; (e) marks a run of path_cosim, the logic
 co-simulated in Icarus; unmarked transistor figures come from the run of
 05ef4ba.
 The model figures were
@@ -110,18 +113,18 @@ The table below gives the rows of the specification.
 | Least step between neighbouring inputs (monotonic) | at least 0 LSB | 4.5 (d) | 4.5 (d, e) | 4.5 (d, e) | 4.5 (d, e) | 4.5 (d, e) | ext |
 | Decoded error, 100 kS/s, one input a range | at most 2 LSB | 1 (c) | | | | | ext |
 | Power at 500 kS/s | at most 0.85 mW | 0.332 mW (c) | | | 0.360 mW (a) | | ext |
-| Power at 100 kS/s | at most 0.36 mW | 0.102 mW (c) | | | | | ext |
-| Ratio error between adjacent gains | at most 0.5 % | | | | | 0.129 % (worst) | ext |
-| Ratio error, 20 fixed-seed mismatch samples | at most 0.5 % | 0.137 % | | | | | ext |
-| OTA phase margin at gain 1, both speeds | at least 55 deg | 64.5 | 60.9 (worst) | | | | sch |
-| CMFB phase margin, both speeds | at least 55 deg | 66.8 | 62.3 (worst) | | | | sch |
+| Power at 100 kS/s | at most 0.36 mW | 0.101 mW (f) | | | | | ext |
+| Ratio error between adjacent gains | at most 0.5 % | 0.109 % (f) | 0.098 % (f) | 0.111 % (f) | 0.120 % (f) | 0.129 % (f) | ext |
+| Ratio error, 20 fixed-seed mismatch samples | at most 0.5 % | 0.135 % (f) | | | | | ext |
+| OTA phase margin at gain 1, both speeds | at least 55 deg | 64.96 (f) | 62.23 (f) | 66.96 (f) | 62.40 (f) | 63.20 (f) | ext |
+| CMFB phase margin, both speeds | at least 55 deg | 60.38 (f) | 63.00 (f) | 65.69 (f) | 57.73 (f) | 60.28 (f) | ext |
 | Bias start-up, 10 us and 1 ms ramps | at most 10 us | 0 us | 0 us | 0 us | 0 us | 0 us | sch |
 | Mantissa DNL, worst range and worst of 10 draws (mantissa bench) | at most 0.5 LSB | 0.047 (c) | 0.047 (c) | 0.047 (c) | 0.047 (c) | 0.047 (c) | model |
 | SNDR at -1 dBFS, 248.9 kHz, worst of 10 draws | at least 45 dB | 47.7 | 47.8 | 47.7 | 47.7 | 47.7 | model |
 | Dynamic range, worst of 3 draws | at least 62 dB | 65.1 | 65.5 | 65.0 | 65.2 | 64.5 | model |
 | Dynamic range, stretch | 65 dB | 65.1 | 65.5 | 65.0 | 65.2 | 64.5 (missed) | model |
 | SNDR at -1 dBFS, 100 kS/s, stretch | 47 dB | 47.7 | 47.8 | 47.7 | 47.7 | 47.7 | model |
-| Gain-step agreement, model against transistors | at most 0.1 pp | 0.046 pp | | | | | model and ext |
+| Gain-step agreement, model against transistors | at most 0.1 pp | 0.045 pp (f) | | | | | model and ext |
 
 Empty cells are corners that the row does not name, or figures that the run
 printed only as the worst corner. At every corner the two path rows read
@@ -140,15 +143,16 @@ the same at every corner, and the mantissa bench, which runs the model's SAR
 alone on the corner's CDAC and comparator, reads what the model reads.
 
 The project's own rows, on which the budgets rest, are in `README.md`,
-Section 3. The figures below are those of the model's block runs at each corner.
+Section 3. The figures below are those of the model's block runs at each
+corner in the `.ci/run` of cd892da.
 
 | Block figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | OTA DC gain, worst over +/-0.31 V a side | 85.7 dB | 87.3 dB | 78.1 dB | 86.0 dB | 78.9 dB | sch |
-| Loop unity-gain frequency in amplify, from the G8 settling | 42.4 MHz | 31.2 MHz | 31.3 MHz | 55.6 MHz | 52.0 MHz | ext |
-| G8 settling error left at 150 ns | -1.81 % | -5.59 % | -5.22 % | -0.41 % | -0.51 % | ext |
-| Sample lag in track, 500 kS/s | 3.98 ns | 5.56 ns | 5.37 ns | 2.97 ns | 3.06 ns | ext |
-| Sample lag in track, 100 kS/s | 16.96 ns | 23.41 ns | 22.73 ns | 12.33 ns | 11.62 ns | ext |
+| Loop unity-gain frequency in amplify, from the G8 settling | 42.3 MHz | 31.1 MHz | 31.3 MHz | 55.3 MHz | 51.9 MHz | ext |
+| G8 settling error left at 150 ns | -1.83 % | -5.63 % | -5.24 % | -0.42 % | -0.51 % | ext |
+| Sample lag in track, 500 kS/s | 3.97 ns | 5.56 ns | 5.38 ns | 2.97 ns | 3.05 ns | ext |
+| Sample lag in track, 100 kS/s | 16.97 ns | 23.40 ns | 22.74 ns | 12.33 ns | 11.61 ns | ext |
 | Worst flash threshold error in situ, 500 kS/s | 0.19 mV | 0.19 mV | 0.13 mV | 0.31 mV | 0.31 mV | ext |
 | Input-referred thermal noise at G8, estimate | 85 uV | 65 uV | 90 uV | 84 uV | 114 uV | ext and sch |
 
@@ -181,11 +185,11 @@ transient of sar_comp (119 uV rms a decision at tt).
 The gain-step error of the model is computed from the block figures alone:
 the capacitor ratios with the wiring from each summing node to its own output
 (0.69 fF), the finite gain, and the settling from the hold-cycle drift with
-the loop bandwidth fitted to the G8 frames. At tt the model read -0.107 %
-for G8/G4 at the nominal 1 us window, against -0.111 % from the transistors,
-and -1.818 % against -1.863 % with the window cut to 150 ns, where G8 is
-still about 1.8 % short. The worst agreement of the three steps at both
-windows was 0.046 pp. The monitor mode takes the 500 kS/s gain table and
+the loop bandwidth fitted to the G8 frames. At tt, in the `.ci/run` of
+cd892da, the model read -0.107 % for G8/G4 at the nominal 1 us window,
+against -0.112 % from the transistors, and -1.832 % against -1.875 % with the
+window cut to 150 ns, where G8 is still about 1.8 % short. The worst
+agreement of the three steps at both windows was 0.045 pp. The monitor mode takes the 500 kS/s gain table and
 thresholds with its own track lag (doc/failures.md, entry 32).
 
 ## 8. Logic
@@ -255,7 +259,9 @@ added.
 
 The gain stage is drawn by `layout/gain_stage.py`: a 6 by 6 common-centroid
 array with a dummy ring under a grounded met3 mesh, shielded bottom-plate
-routes and an interdigitated input pair, 329 by 283.5 um. signoff/gainstage.toml
+routes and an interdigitated input pair, 324.2 by 283.5 um. The track-state
+replica ends the two lower device rows, where its RF and CMX nodes join them by
+short trunks of their own. signoff/gainstage.toml
 holds it to zero DRC errors and an LVS match and judges its ratio error
 extracted at every corner. The picture is drawn by `make layout_png`.
 
@@ -265,8 +271,9 @@ extracted at every corner. The picture is drawn by `make layout_png`.
 
 The items below are not met and stand in `signoff/pending` with their
 figures: track_lag at ss_cold (5.56 ns) and ss_hot
-(5.37 ns) against 5 ns after three recorded attempts, the two crossings cases
-(OTA gain at ff, 125 C and 1.71 V, and track lag at ff, 125 C, 1.89 V with
-capacitors high), the stretch dynamic range at ff_hot, the CPU time of the
+(5.375 ns) against 5 ns after three recorded attempts, the three crossings
+cases (OTA gain at ff, 125 C and 1.71 V, track lag at ff, 125 C, 1.89 V with
+capacitors high, and the OTA phase margin of 51.35 deg in track at ss, -40 C,
+1.71 V with resistors and capacitors low), the stretch dynamic range at ff_hot, the CPU time of the
 path, monitor and model runs against their goals, and the CI's wall time
 against its aim of 30 minutes.

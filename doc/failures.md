@@ -753,3 +753,54 @@ takes FLASH on the falling edge (50 ns) has 40 ns to spare, so nothing in
 the converter failed. Fix: the latest FLASH input delay is now 10.0 ns, with
 every corner's arrivals of that run written beside it. A later bound is the
 stricter one for the flow's setup check, so no timing check was eased.
+
+## 40. Common-mode loop margin below 55 deg at ff_cold, gain stage extracted
+
+With the gain stage extracted, the track-state common-mode loop read 54.36
+deg at ff_cold and 500 kS/s against the 55 deg of cmfb_pm (unity gain 5.80
+MHz, 29.3 dB at 1 kHz), and 56.24 deg at 100 kS/s (`signoff sim
+signoff/dapra.toml loop --corner ff_cold` of 665c6e5). The differential loops
+and the amplify-state common-mode loop kept 62.4 deg or more there.
+
+The loop bench had not seen it. It broke the loops between the schematics of
+ota_fc and gs_core and loaded only the summing nodes and the outputs with
+extracted capacitance, so the wiring of the replica's inner nodes never
+reached it. The bench is now a command (dapra/loop_bench.py) that writes
+gain_stage_cut, a copy of the netlist's gain_stage in which the gates of the
+input pair and of the two CMC sinks sit on ports of their own, and runs
+benches/loop.sp around it with the converter's flash, SAR comparator, wire
+estimates and reference decoupling. Every wire of the drawn stage stays on
+the side that drives it. With `--schematic` the same cut is made at the pins
+of ota_fc.
+
+Cause: the lower rows held the replica in their middle, and RF and CMX, each
+in both rows' channels, ran out to met2 trunks on the spine at the far right
+of the cell, 200 to 245 um in each channel between grounded tracks. That put
+126 fF of wiring on RF and 112 fF on CMX, which added phase lag at the loop's
+5.8 MHz crossover.
+
+Fix (first attempt): the replica ends both lower rows, and RF and CMX join
+the two rows by met2 trunks of their own just beyond it (layout/gain_stage.py,
+cf4570f). Extracted wiring is now 63 fF on RF, 53 fF on CMX and 190 fF on CMC
+(200 before); the whole cell carries 6.61 pF of wiring (6.75 before), the
+summing nodes keep 78 and 130 fF to VSS, and the cell is 324.2 by 283.5 um.
+DRC and LVS are clean. `signoff sim` of the loop bench on that tree read
+cmfb_pm 57.73 deg at ff_cold and 500 kS/s (59.44 at 100 kS/s), 57.05 deg at
+ff, -40 C and 1.71 V (a corner given to that one run in a configuration
+outside the tree), and 60.28 deg or more at tt, ss_cold, ss_hot and ff_hot.
+The track bench read track_lag 5.56 ns at ss_cold, as before.
+
+In the `.ci/run` of cd892da (fresh clone, exit 0) the loop bench printed the
+same figures: cmfb_pm 57.73 deg at worst (ff_cold, 500 kS/s) and
+ota_pm_gain1 62.23 deg at worst (ss_cold, 500 kS/s), with loop_cm_offset at
+most 7.2 mV and loop_saturation at least 41.0 mV. Every other row held where
+it held before; track_lag read 5.56 ns at ss_cold and 5.375 ns at ss_hot, the
+listed miss, and gain_ratio_error 0.098 to 0.129 %. The ten loop runs took
+15.0 minutes in all, against 5.0 for the bench of the schematics, and the
+whole run 66.4 minutes of wall time.
+
+The extracted bench also found ota_pm_gain1 at 51.35 deg in the track state
+at the crossing ss_cold_rclow (ss, -40 C, 1.71 V, passives low, 500 kS/s),
+where the former bench read 56.0 deg. The layout before cf4570f reads 51.41
+deg there, so the move of the replica does not set it; it stands in
+signoff/pending. The five corners hold ota_pm_gain1 at 62.23 deg or more.
