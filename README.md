@@ -95,9 +95,10 @@ Every bench that instantiates gain_stage (path, monitor, gainstage, track,
 thresholds, loop and the model's stage transient) simulated its extracted
 layout, and those figures are marked (ext). The loop bench cuts the loops at
 the OTA's gates inside a copy of the extracted netlist (`dapra/loop_bench.py`).
-The ota bench ran the schematic of ota_fc, and every other block is a schematic with junction areas
-and estimated wire loads (sch). The first table gives the rows
-of the specification, with their status as `signoff/pending` gives it.
+The ota bench ran the schematic of ota_fc, and every other block is a
+schematic with junction areas and estimated wire loads (sch). The first table
+gives the rows of the specification, with their status as `signoff/pending`
+gives it.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -241,9 +242,9 @@ signoff/dapra.toml 64.2 minutes for its rows and 2.0 for its three planted
 faults, and signoff/gainstage.toml, beside it, 9.6 minutes for its rows and
 9.1 for the layout fault. The benches above add up to about 450 minutes, so a
 machine with four cores would need about two hours. The loop bench, which
-runs the extracted gain stage with the flash and the SAR comparator since
-cd892da, took 15.0 minutes in all against 5.0 for the bench of the schematics
-in the `.ci/run` of c736281, which took 65 minutes of wall time.
+runs the extracted gain stage with the flash and the SAR comparator from
+665c6e5 on, took 15.0 minutes in all, against 5.0 for the bench of the
+schematics in the `.ci/run` of c736281, which took 65 minutes of wall time.
 
 ## 6. Layout of the repository
 

@@ -182,15 +182,15 @@ temperature, and the SAR comparator's noise is its input device's `.noise`
 density over the noise bandwidth of its integration time, measured in a
 transient of sar_comp (119 uV rms a decision at tt).
 
-The gain-step error of the model is computed from the block figures alone:
-the capacitor ratios with the wiring from each summing node to its own output
+The gain-step error of the model is computed from the block figures alone: the
+capacitor ratios with the wiring from each summing node to its own output
 (0.69 fF), the finite gain, and the settling from the hold-cycle drift with
 the loop bandwidth fitted to the G8 frames. At tt, in the `.ci/run` of
-cd892da, the model read -0.107 % for G8/G4 at the nominal 1 us window,
-against -0.112 % from the transistors, and -1.832 % against -1.875 % with the
-window cut to 150 ns, where G8 is still about 1.8 % short. The worst
-agreement of the three steps at both windows was 0.045 pp. The monitor mode takes the 500 kS/s gain table and
-thresholds with its own track lag (doc/failures.md, entry 32).
+cd892da, the model read -0.107 % for G8/G4 at the nominal 1 us window, against
+-0.112 % from the transistors, and -1.832 % against -1.875 % with the window
+cut to 150 ns, where G8 is still about 1.8 % short. The worst agreement of the
+three steps at both windows was 0.045 pp. The monitor mode takes the 500 kS/s
+gain table and thresholds with its own track lag (doc/failures.md, entry 32).
 
 ## 8. Logic
 
@@ -269,11 +269,11 @@ extracted at every corner. The picture is drawn by `make layout_png`.
 
 ## 12. Open items
 
-The items below are not met and stand in `signoff/pending` with their
-figures: track_lag at ss_cold (5.56 ns) and ss_hot
-(5.375 ns) against 5 ns after three recorded attempts, the three crossings
-cases (OTA gain at ff, 125 C and 1.71 V, track lag at ff, 125 C, 1.89 V with
-capacitors high, and the OTA phase margin of 51.35 deg in track at ss, -40 C,
-1.71 V with resistors and capacitors low), the stretch dynamic range at ff_hot, the CPU time of the
+The items below are not met and stand in `signoff/pending` with their figures:
+track_lag at ss_cold (5.56 ns) and ss_hot (5.375 ns) against 5 ns after three
+recorded attempts, the three crossings cases (OTA gain at ff, 125 C and 1.71
+V, track lag at ff, 125 C, 1.89 V with capacitors high, and the OTA phase
+margin of 51.35 deg in track at ss, -40 C, 1.71 V with resistors and
+capacitors low), the stretch dynamic range at ff_hot, the CPU time of the
 path, monitor and model runs against their goals, and the CI's wall time
 against its aim of 30 minutes.

@@ -803,4 +803,7 @@ The extracted bench also found ota_pm_gain1 at 51.35 deg in the track state
 at the crossing ss_cold_rclow (ss, -40 C, 1.71 V, passives low, 500 kS/s),
 where the former bench read 56.0 deg. The layout before cf4570f reads 51.41
 deg there, so the move of the replica does not set it; it stands in
-signoff/pending. The five corners hold ota_pm_gain1 at 62.23 deg or more.
+signoff/pending. The five corners hold ota_pm_gain1 at 62.23 deg or more. At
+the same crossing cmfb_pm read 54.60 deg at 100 kS/s on the layout before
+cf4570f and reads 58.14 deg on the present one (`signoff sim
+design/crossings.toml loop --corner ss_cold_rclow` of both trees).
