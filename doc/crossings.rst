@@ -209,5 +209,5 @@ bench loads read 56.0 deg there, and the stage drawn before cf4570f reads
 51.41 deg on the extracted bench, so the move of the replica does not set the
 miss (doc/failures.md, entry 40). Which part of what the former bench lacked
 (the drawn stage's wiring, the flash and SAR comparator loads, the reference
-decoupling) sets it has not been analysed. The row holds at the five corners of the
-limits file.
+decoupling) sets it has not been analysed. The row holds at the five corners
+of the limits file.

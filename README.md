@@ -128,17 +128,19 @@ corner. path_error and path_monotonic read the bench path_cosim
 (extracted gain stage) and dapra_ctrl's synthesised netlist runs in Icarus
 through one d_cosim instance, with its 21 output buffers and the 13 gates
 that receive FLASH and CMP kept as transistors (`rtl/cosim.py`, written by
-`make rtl`). In the `.ci/run` of c736281 it read all twelve words ideal at
-tt, ss_cold, ff_cold and ff_hot, and four mantissas one LSB nearer zero at ss_hot (path_error
-1 LSB, least step 4.5 LSB at every corner); path, with every cell on
+`make rtl`). In the `.ci/runs` of c736281 and 551eb77 it read all twelve
+words ideal at tt, ss_cold, ff_cold and ff_hot, and four mantissas one LSB
+nearer zero at ss_hot (path_error 1 LSB, least step 4.5 LSB at every corner); path, with every cell on
 transistors, read the same twelve words as path_cosim at tt. Both decks bound
 the solver's step through every SAR decision window and at both clock edges
 (doc/failures.md, entry 38). That run failed one row, sdc_input_delay_margin
 at ss_hot (FLASH at 8.22 ns against the constraint's 8.0), mended in the
 constraint (entry 39). `make repro` reruns path_cosim at every corner and path
 at tt with the SAR guards twice as dense and compares the words: run against
-the `.ci/run` of c736281, every word was the same at every corner, and path
-and path_cosim agreed at tt under both settings (doc/failures.md, entry 38). Before the rows moved to path_cosim, the
+the `.ci/run` of c736281, and again against that of 551eb77 with the stage
+as drawn now, every word was the same at every corner, and path and
+path_cosim agreed at tt under both settings (doc/failures.md, entries 38 and
+40). Before the rows moved to path_cosim, the
 transistor path read 8 LSB at ff_cold, a word that a solver step had set
 (doc/failures.md, entry 33). The monitor words have not been run under a
 second solver setting. `doc/datasheet.md` gives every corner.

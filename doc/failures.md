@@ -797,7 +797,14 @@ most 7.2 mV and loop_saturation at least 41.0 mV. Every other row held where
 it held before; track_lag read 5.56 ns at ss_cold and 5.375 ns at ss_hot, the
 listed miss, and gain_ratio_error 0.098 to 0.129 %. The ten loop runs took
 15.0 minutes in all, against 5.0 for the bench of the schematics, and the
-whole run 66.4 minutes of wall time.
+whole run 66.4 minutes of wall time. The `.ci/run` of 551eb77, whose changes
+after cd892da are documents and comments, printed the same value for every
+row and the same path_cosim words at every corner, and exited 0 in 59.6
+minutes. `make repro REPRO_RUN=<the clone of 551eb77>/build/signoff/dapra/spec`
+reran path_cosim at the five corners and path at tt in a copy of 551eb77's
+tree with the SAR decision guards every 0.25 ns: `dapra.repro` wrote "All
+agree." (eight comparisons of eight) and exited 0, so the words of the stage
+as drawn now hold under the second setting.
 
 The extracted bench also found ota_pm_gain1 at 51.35 deg in the track state
 at the crossing ss_cold_rclow (ss, -40 C, 1.71 V, passives low, 500 kS/s),
