@@ -441,7 +441,7 @@ The table below lists a fault that a later run of the drawn stage found.
      - Covered by
    * - L1
      - The loop bench ran schematics and missed the replica's wiring:
-       cmfb_pm read 54.36 deg extracted at ff_cold, 500 kS/s.
+       cmfb_pm read 54.36 deg extracted at ff_cold, 500 kS/s (665c6e5).
      - moderate
      - Loops cut at the OTA's gates in the extracted stage; shorter RF and
        CMX routes (doc/failures.md, entry 40).

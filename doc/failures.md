@@ -776,12 +776,13 @@ of ota_fc.
 Cause: the lower rows held the replica in their middle, and RF and CMX, each
 in both rows' channels, ran out to met2 trunks on the spine at the far right
 of the cell, 200 to 245 um in each channel between grounded tracks. That put
-126 fF of wiring on RF and 112 fF on CMX, which added phase lag at the loop's
-5.8 MHz crossover.
+126 fF of wiring on RF and 112 fF on CMX (extracted, `signoff extract
+signoff/gainstage.toml gain_stage` of c2212c8), which added phase lag at the
+loop's 5.8 MHz crossover.
 
 Fix (first attempt): the replica ends both lower rows, and RF and CMX join
 the two rows by met2 trunks of their own just beyond it (layout/gain_stage.py,
-cf4570f). Extracted wiring is now 63 fF on RF, 53 fF on CMX and 190 fF on CMC
+cf4570f). Extracted wiring (the same command on cf4570f) is now 63 fF on RF, 53 fF on CMX and 190 fF on CMC
 (200 before); the whole cell carries 6.61 pF of wiring (6.75 before), the
 summing nodes keep 78 and 130 fF to VSS, and the cell is 324.2 by 283.5 um.
 DRC and LVS are clean. `signoff sim` of the loop bench on that tree read
